@@ -1,0 +1,54 @@
+# ============================================================================
+# Makefile: anamix simulations, tests and sign-off
+# ============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG  := signoff/anamix.toml
+CORNER  ?= tt
+
+.PHONY: all setup gmid mix test pytest signoff branch sweep crossings clean
+
+all: test
+
+# ----------------------------------------------------------------------------
+# set-up and generated tables
+# ----------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+gmid:
+	$(PYTHON) tools/gmid.py --out doc/gmid_tt.csv
+
+# ----------------------------------------------------------------------------
+# main job: the mix bench at one corner
+# ----------------------------------------------------------------------------
+mix:
+	$(SIGNOFF) sim $(CONFIG) mix --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# tests and sign-off
+# ----------------------------------------------------------------------------
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	    echo "== $$config"; \
+	    $(SIGNOFF) run $$config -j $$(nproc) || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# design runs outside CI (results in doc/design_notes.rst)
+# ----------------------------------------------------------------------------
+branch:
+	$(SIGNOFF) sim $(CONFIG) branch --corner tt,ss_hot,ss_cold,ff_cold --at vdd=1.62,1.8,1.98
+	$(SIGNOFF) sim $(CONFIG) branch --corner tt --at temp=-20,27,85
+
+sweep:
+	$(SIGNOFF) sim $(CONFIG) code_sweep --corner $(CORNER)
+
+clean:
+	rm -rf build

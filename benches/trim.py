@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trim.py: production trim, then gain at the corner's own conditions
+# ============================================================================
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from anamix.bench import Testbench, figures, mix_figures, print_trim, trim_at_test  # noqa: E402
+
+MARGINS = ["margin_m5_mv", "margin_m8_mv", "margin_quad_mv", "margin_vb_source_mv", "branch_error_pct"]
+
+
+def main():
+    testbench = Testbench()
+    trim, port_gain = trim_at_test(testbench)
+    print_trim(trim, port_gain)
+
+    # gain and headroom at the picked code, corner supply and temperature
+    folder, log = testbench.mix("corner", trim.code)
+    for name, value in figures(log, MARGINS).items():
+        print(f"{name} = {value:.3f}")
+    print(f"gain_db = {mix_figures(folder)['gain_db']:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+* ============================================================================
+* rf_input.spice: micromixer single-to-differential input stage
+* ============================================================================
+.subckt rf_input RF VB VC TAILA TAILB VDD VSS
+
+* ----------------------------------------------------------------------------
+* common-gate branch
+* ----------------------------------------------------------------------------
+* M5 sits near gm/ID 17 at 0.8 mA, so 1/gm5 is about 70 ohm and R_b about 100 ohm
+XM5  TAILA VB S5 S5 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=13.92 ps=24.5
+* own p-well in deep n-well, body on the source; the well junction is an
+* estimated capacitance because the kit's junction diode stalls the transient
+CD5  S5 VDD 52f
+* r of 29 ohm sets linearity and the R_b floor
+XR1  S5 RF sky130_fd_pr__res_generic_po w=4 l=2.4
+
+* ----------------------------------------------------------------------------
+* common-source branch
+* ----------------------------------------------------------------------------
+XR2  RF G6 sky130_fd_pr__res_generic_po w=4 l=2.4
+* diode equal to M5 so both branches present the same R_b
+XM6  G6 G6 VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=13.92 ps=24.5
+* 1:1 copy of M6
+XM7  D7 G6 VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=13.92 ps=24.5
+* cascode holds D7 at the level of G6 so that I7 equals I6
+XM8  TAILB VC D7 D7 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
+* M8 body on its source keeps VC below the PMOS headroom limit at 1.62 V
+CD8  D7 VDD 32f
+
+* ----------------------------------------------------------------------------
+* gate bypass
+* ----------------------------------------------------------------------------
+* 6 pF on VB holds the common-gate node quiet at RF
+XCB  VB VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XCC  VC VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+.ends rf_input

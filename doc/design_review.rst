@@ -1,0 +1,105 @@
+.. ===========================================================================
+.. design_review.rst: findings of the plan reviews and their coverage
+.. ===========================================================================
+
+==========================
+anamix Design Review Record
+==========================
+
+1 Findings
+==========
+
+The plan was reviewed twice before design work by reviewers who had only the
+requirements and the plan. Each finding below was worked as a concrete case.
+The table gives the failing case, its severity, the fix, and the test or run
+that covers it. Severity is *binding* where a binding row of the specification
+fails, *stretch* where only a stretch row fails, and *margin* where no row
+fails but a margin used by other findings is lost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A trim that refers the IF to the source EMF and not to the RF pin reads
+       20 log(2 R_in/(R_in + 50)) off the port gain, up to 0.8 dB for R_in of
+       42 to 62 ohm.
+     - binding
+     - Superseded by R2-2. The trim reads the IF alone, as the production
+       tester does, and the port error is carried in the window budget.
+     - ``tests/test_trim.py`` (40 and 62 ohm ports pick codes 11 and 3, a
+       matched port code 7); the trim bench prints both readings.
+   * - DR2
+     - The DAC range gave +1.2 to +1.5 dB, not the +1.6 dB that slow
+       transistors with low resistors need, and its first steps exceeded
+       0.3 dB.
+     - binding
+     - r of about 30 ohm, I0 from 0.565 to 1.27 mA in 47 uA steps, and an
+       out-of-range flag at code 0 or 15.
+     - ``make sweep`` (gain against code); ``tests/test_trim.py``
+       (out-of-range at both ends).
+   * - DR3
+     - The tail and mirror poles were missing from the gain budget, about
+       0.9 dB short at the middle code.
+     - binding
+     - Both poles are in the budget. M5 to M7 sit in moderate inversion and
+       the followers are body-tied.
+     - mix bench, gain_db at code 5 and tt.
+   * - DR4
+     - M7 alone copies M6 10 to 75 % high, which leaks LO into the IF and
+       makes the gain follow VDD.
+     - binding
+     - Cascode M8 over M7, with VC from a replica that holds M7's drain at
+       M6's level.
+     - ``make branch`` (I7/I5 at 1.62, 1.8 and 1.98 V); mix bench
+       branch_error_pct at every corner.
+   * - DR5
+     - Gain drifted about 0.8 dB over -20 to 85 C at a fixed I0.
+     - binding
+     - A branch of trim_bias whose current rises with temperature.
+     - ``make branch`` (R_b at -20, 27, 85 C); trim_window bench.
+   * - DR6
+     - A body-tied quad on a DC-coupled LO put the quad into triode at ss_hot.
+     - margin
+     - Replaced after simulation (see the design notes): the quad gates are
+       AC-coupled and held at VDD, and each quad pair is body-tied to its tail.
+     - mix and trim benches print margin_m5_mv, margin_m8_mv, margin_quad_mv
+       and margin_vb_source_mv; the project's headroom rows.
+   * - DR7
+     - A trapezoid that starts at its low level charges the LO coupling
+       capacitors to a 300 mV offset.
+     - binding
+     - The LO trapezoid starts at its mean, and the coupling time constant
+       is under 2 ns.
+     - mix bench lo_offset_mv and gain_settling_db (two successive IF
+       periods).
+   * - DR8
+     - In .ac and .noise the LO coupling capacitors are open, so the quad is
+       balanced and the conversion gain is zero.
+     - stretch
+     - The small-signal decks hold the quad gates at VDD plus and minus
+       0.2 V through 50 ohm. A DC level on the LO pins alone cannot reach
+       them, because the quad gates are AC-coupled inside lo_buffer.
+     - s11 and noise benches print lo_held_v and the held gain, which has
+       opposite signs in the two states.
+   * - R2-1
+     - A temperature branch built as a fixed IREF multiple less Vgs/Rs moves
+       I0 by +0.25 and -0.35 mA at the crossed transistor and resistor
+       corners, beyond the trim range.
+     - binding
+     - The rising current is taken from a Vgs difference, so Vth cancels.
+     - trim_bias runs at the four crossings (design notes, section 3).
+   * - R2-2
+     - The production tester reads only the IF amplitude, but the trim
+       benches also read the RF pin, so they predict a better window than
+       production reaches.
+     - binding
+     - The trim procedure and every trim bench pick the code from the IF
+       amplitude alone at a calibrated source level. The port error is part
+       of the window budget.
+     - trim, trim_window and iip3 benches; ``tests/test_trim.py``.

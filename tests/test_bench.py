@@ -1,0 +1,90 @@
+# ============================================================================
+# test_bench.py: deck building and figure reading of the command benches
+# ============================================================================
+import math
+
+import pytest
+
+from anamix import bench
+
+HEADER = """* tt
+.option seed=1
+.temp 85
+.param vdd=1.62
+"""
+
+
+@pytest.fixture
+def testbench(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return bench.Testbench(tmp_path / "runs", header, netlist)
+
+
+# ----------------------------------------------------------------------------
+# source level
+# ----------------------------------------------------------------------------
+
+def test_emf_of_minus_30_dbm():
+    # -30 dBm available from 50 ohm is 6.32 mV peak at a matched port
+    assert bench.dbm_to_emf(-30) == pytest.approx(0.02, rel=1e-9)
+    assert bench.dbm_to_emf(-40) == pytest.approx(0.02 / math.sqrt(10), rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# deck text
+# ----------------------------------------------------------------------------
+
+def test_trim_conditions_replace_the_corner(testbench):
+    deck = testbench.deck(".control\n.endc\n.end", {"code": 11}, temp=27, vdd=1.8)
+    assert ".temp 27\n" in deck and ".temp 85" not in deck
+    assert ".param vdd=1.8\n" in deck and "vdd=1.62" not in deck
+    assert ".param code = 11" in deck
+    assert str(testbench.netlist) in deck and str(bench.TOP) in deck
+
+
+def test_corner_conditions_kept_when_not_given(testbench):
+    deck = testbench.deck(".control\n.endc\n.end")
+    assert ".temp 85\n" in deck and ".param vdd=1.62\n" in deck
+    assert ".param code   = 5" in deck
+
+
+def test_two_tones_replace_the_single_source(testbench):
+    deck = testbench.deck(".end", tones=[(2.45e9, -30), (2.475e9, -30)])
+    assert "VRF  rf_src 0" not in deck
+    assert "VRF0 rf_src rf_tone1 sin(0 0.02" in deck
+    assert "VRF1 rf_tone1 0 sin(0 0.02" in deck and "2475000000" in deck
+
+
+def test_unknown_parameter_fails(testbench):
+    with pytest.raises(RuntimeError):
+        testbench.deck(".end", {"no_such_param": 1})
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* broken\n.param vdd=1.8\n")
+    testbench = bench.Testbench(tmp_path, header, tmp_path / "cells.spice")
+    with pytest.raises(RuntimeError):
+        testbench.deck(".end", temp=27)
+
+
+# ----------------------------------------------------------------------------
+# printed figures
+# ----------------------------------------------------------------------------
+
+def test_figures_read_the_last_echo():
+    log = "i5 = 1e-3 from=1e-8\nmargin_m5_mv = 172.5\nother = 3\nmargin_m5_mv = 99.5\n"
+    assert bench.figures(log, ["margin_m5_mv"]) == {"margin_m5_mv": 99.5}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(RuntimeError):
+        bench.figures("margin_m8_mv = 10\n", ["margin_m5_mv"])
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ValueError):
+        bench.figures("margin_m5_mv = 17x\n", ["margin_m5_mv"])
