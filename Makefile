@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/anamix.toml
 CORNER  ?= tt
 
-.PHONY: all setup gmid mix test pytest signoff branch sweep crossings clean
+.PHONY: all setup gmid port-table mix test pytest signoff branch sweep crossings clean
 
 all: test
 
@@ -52,3 +52,6 @@ sweep:
 
 clean:
 	rm -rf build
+
+port-table:
+	$(PYTHON) tools/port_table.py --out anamix/port_factor_tt.csv

@@ -105,11 +105,16 @@ CAPTURE = (SETTLE, SETTLE + 20e-9)
 
 
 def trim_at_test(testbench):
-    """Pick the code at 27 C and 1.8 V from the IF amplitude alone."""
-    from anamix.trim import pick_code, tester_reading_db
+    """Pick the code at 27 C and 1.8 V from the IF amplitude alone.
+
+    The tester knows the source EMF and the characterised port factor of each
+    code, never the pin voltage, so the port gain it aims at is an estimate.
+    """
+    from anamix.trim import pick_code, port_factors, port_gain_estimate_db
 
     f_rf, power = TRIM_TONE
     f_if = f_rf - F_LO
+    factors = port_factors()
     port_gains = {}
 
     def read_gain(code):
@@ -118,7 +123,7 @@ def trim_at_test(testbench):
         if_amplitude = abs(measure.tone(t, v["if_p"] - v["if_n"], f_if, *CAPTURE))
         port_gains[code] = measure.conversion_gain_db(t, v["if_p"], v["if_n"], v["rf"],
                                                       f_rf, f_if, *CAPTURE)
-        return tester_reading_db(if_amplitude, dbm_to_emf(power))
+        return port_gain_estimate_db(if_amplitude, dbm_to_emf(power), code, factors)
 
     trim = pick_code(read_gain)
     return trim, port_gains[trim.code]
@@ -140,7 +145,7 @@ def figures(log, names):
 def print_trim(trim, port_gain):
     print(f"code = {trim.code}")
     print(f"out_of_range = {int(trim.out_of_range)}")
-    print(f"trim_tester_gain_db = {trim.gain_db:.4f}")
+    print(f"trim_estimate_db = {trim.gain_db:.4f}")
     print(f"trim_port_gain_db = {port_gain:.4f}")
     print(f"trim_transients = {len(trim.readings)}")
 

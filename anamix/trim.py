@@ -1,11 +1,14 @@
 # ============================================================================
 # trim.py: production gain trim search at 27 C and 1.8 V
 # ============================================================================
+import csv
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 TARGET_DB    = 9.5
 MAX_READINGS = 6
+PORT_TABLE   = Path(__file__).resolve().parent / "port_factor_tt.csv"
 
 
 @dataclass(frozen=True)
@@ -32,6 +35,25 @@ def tester_gain_db(port_gain_db, r_in, r_source=50.0):
     if not (r_in > 0 and r_source > 0):
         raise ValueError(f"resistances must be positive, got {r_in} and {r_source}")
     return port_gain_db + 20 * math.log10(2 * r_in / (r_in + r_source))
+
+
+def port_factors(path=PORT_TABLE):
+    """Characterised port factor (pin over matched level, dB) for every code."""
+    rows = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    table = {}
+    for row in csv.DictReader(rows):
+        code, factor = int(row["code"]), float(row["port_factor_db"])
+        if not math.isfinite(factor) or code in table:
+            raise ValueError(f"bad port table row {row}")
+        table[code] = factor
+    if sorted(table) != list(range(16)):
+        raise ValueError(f"port table must hold codes 0 to 15, has {sorted(table)}")
+    return table
+
+
+def port_gain_estimate_db(v_if, v_source, code, factors):
+    """Port gain from the IF amplitude alone, with the characterised port factor."""
+    return tester_reading_db(v_if, v_source) - factors[code]
 
 
 # ----------------------------------------------------------------------------

@@ -68,5 +68,17 @@ echo "i7_over_i5 = $&i7_over_i5"
 echo "rb5_ohm = $&rb5_ohm"
 echo "rb6_ohm = $&rb6_ohm"
 echo "rin_dc_ohm = $&rin_ohm"
+let vb_v = v(xdut.vb)
+let vc_v = v(xdut.vc)
+let replica_ua = 1e6*@m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8[id]
+let margin_m5_mv = 1000*(@m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[vdsat])
+echo "vb_v = $&vb_v"
+echo "vc_v = $&vc_v"
+echo "replica_ua = $&replica_ua"
+echo "margin_m5_dc_mv = $&margin_m5_mv"
+let sum_ua = -1e6*@m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8[id]
+let vb_source_dc_mv = 1000*(abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "sum_ua = $&sum_ua"
+echo "vb_source_dc_mv = $&vb_source_dc_mv"
 .endc
 .end

@@ -48,9 +48,9 @@ XMPA   NA    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=16 ad=23.2 
 XMA    NA    NA    VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 * own p-well with the body on the source, so body effect leaves the Vgs difference alone
 XMW    SUM   NA    SW    SW   sky130_fd_pr__nfet_01v8 l=1   w=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
-XRW    SW    VSS   VSS  sky130_fd_pr__res_high_po w=1 l=3.3
-* 8 x 6.25 uA subtracted
-XMPS   SUM   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
+XRW    SW    VSS   VSS  sky130_fd_pr__res_high_po w=1 l=3.0
+* 10 x 6.25 uA subtracted
+XMPS   SUM   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=100 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48
 
 * ----------------------------------------------------------------------------
 * output mirror
@@ -66,7 +66,10 @@ XMPC   VC    SUM   VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=360 nf=36 ad=52.2 
 * ----------------------------------------------------------------------------
 
 * 1/8 of XM5, XM6, with eight R1 copies in series per resistor
-XM5R   VB    VB    S5R   S5R  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+* XMQR copies the on quad device, gate at VDD, so the drain of XM5R follows VDD
+* as the tail does and DIBL in M5 no longer moves I0 against the replica
+XMQR   VB    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=1.74 pd=0.58 ps=8.87
+XM5R   TR    VB    S5R   S5R  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
 XR1R0 S5R R1R1 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR1R1 R1R1 R1R2 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR1R2 R1R2 R1R3 sky130_fd_pr__res_generic_po w=4 l=2.4

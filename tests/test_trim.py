@@ -106,3 +106,35 @@ def test_port_resistance_moves_the_code():
 
     # a 62 ohm port reads high at the tester, so a lower code is picked
     assert picked == {40: 11, 50: 7, 62: 3}
+
+
+# ----------------------------------------------------------------------------
+# characterised port factor
+# ----------------------------------------------------------------------------
+
+def test_port_table_covers_every_code():
+    factors = procedure.port_factors()
+    assert sorted(factors) == list(range(16))
+    # a higher code lowers R_in, so the pin voltage falls
+    assert all(factors[code + 1] < factors[code] for code in range(15))
+
+
+def test_port_estimate_removes_the_factor():
+    factors = {code: -0.1 * code for code in range(16)}
+    # IF of 1.5 V on an EMF of 1 V reads 9.54 dB at the tester
+    estimate = procedure.port_gain_estimate_db(1.5, 1.0, 10, factors)
+    assert estimate == pytest.approx(20 * math.log10(3.0) + 1.0, abs=1e-9)
+
+
+def test_port_table_with_a_missing_code_fails(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text("# partial\ncode,port_factor_db\n" + "".join(f"{c},0.0\n" for c in range(15)))
+    with pytest.raises(ValueError):
+        procedure.port_factors(path)
+
+
+def test_port_table_garbled_fails(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text("code,port_factor_db\n" + "".join(f"{c},x\n" for c in range(16)))
+    with pytest.raises(ValueError):
+        procedure.port_factors(path)
