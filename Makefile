@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/anamix.toml
 CORNER  ?= tt
 
-.PHONY: all setup gmid port-table mix test pytest signoff branch sweep crossings clean
+.PHONY: all setup gmid port-table mix test pytest signoff branch sweep clean
 
 all: test
 

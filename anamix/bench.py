@@ -147,6 +147,7 @@ def print_trim(trim, port_gain):
     print(f"out_of_range = {int(trim.out_of_range)}")
     print(f"trim_estimate_db = {trim.gain_db:.4f}")
     print(f"trim_port_gain_db = {port_gain:.4f}")
+    print(f"trim_port_error_db = {abs(trim.gain_db - port_gain):.4f}")
     print(f"trim_transients = {len(trim.readings)}")
 
 

@@ -58,7 +58,7 @@ foreach trimcode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $trimcode
   reset
   tran 1p 30n 0 4p
-  wrdata code_$trimcode.dat v(if_p) v(if_n) v(rf)
+  wrdata code_$trimcode v(if_p) v(if_n) v(rf)
 end
 .endc
 .end

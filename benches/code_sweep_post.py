@@ -17,7 +17,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     gains = []
     for code in range(16):
-        t, v = measure.read_wrdata(folder / f"code_{code}.dat", ["if_p", "if_n", "rf"])
+        t, v = measure.read_wrdata(folder / f"code_{code}", ["if_p", "if_n", "rf"])
         gains.append(measure.conversion_gain_db(t, v["if_p"], v["if_n"], v["rf"], F_RF, F_RF - F_LO, *CAPTURE))
         print(f"gain_code{code}_db = {gains[-1]:.3f}")
     steps = np.diff(gains)
