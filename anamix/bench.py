@@ -43,6 +43,8 @@ class Testbench:
         self.control = ".control" + self.control
         self.fixture = _replace_once(r"^\.include cells/anamix\.spice$",
                                      f".include {self.netlist}\n.include {TOP}", self.fixture)
+        self.fixture = re.sub(r"^\.include (benches/\S+)$", lambda m: f".include {ROOT / m.group(1)}",
+                              self.fixture, flags=re.M)
 
     # ------------------------------------------------------------------------
     # deck text

@@ -10,15 +10,9 @@ if_bandwidth: anamix IF response, twenty RF tones on a 50 MHz grid
 .param code   = 5
 .param prf    = -40
 .param vemf   = {sqrt(8*50*1e-3*pow(10, prf/10))}
-.param bit0   = {code - 2*floor(code/2)}
-.param bit1   = {floor(code/2) - 2*floor(code/4)}
-.param bit2   = {floor(code/4) - 2*floor(code/8)}
-.param bit3   = {floor(code/8)}
 
-XDUT rf lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 vdd 0 anamix
-VDD  vdd 0 {vdd}
-
-* RF tones in series behind 50 ohm, Schroeder phases to keep the crest low
+* RF tones at 2.4 GHz + k 50 MHz in series behind 50 ohm, Schroeder phases
+* (180 k^2/20 degrees) to keep the crest low
 VRF1  rf_src rf_t1  sin(0 {vemf} 2.45e+09 0 0 9.0)
 VRF2  rf_t1  rf_t2  sin(0 {vemf} 2.5e+09 0 0 36.0)
 VRF3  rf_t2  rf_t3  sin(0 {vemf} 2.55e+09 0 0 81.0)
@@ -42,30 +36,8 @@ VRF20 rf_t19 0      sin(0 {vemf} 3.4e+09 0 0 0.0)
 RRF  rf_src rf_ac 50
 CRF  rf_ac rf 10p
 
-* LO trapezoids start at their mean, so the coupling capacitors charge to no offset
-VLOP lop_src 0 pwl(0 0 25p 0.15 183.333p 0.15 233.333p -0.15 391.667p -0.15 416.667p 0) r=0
-VLON lon_src 0 pwl(0 0 25p -0.15 183.333p -0.15 233.333p 0.15 391.667p 0.15 416.667p 0) r=0
-RLOP lop_src lop_ac 50
-RLON lon_src lon_ac 50
-CLOP lop_ac lo_p 0.4p
-CLON lon_ac lo_n 0.4p
-
-* bias and trim pins
-IREF vdd iref 50u
-VT0  trim0_src 0 {vdd*bit0}
-VT1  trim1_src 0 {vdd*bit1}
-VT2  trim2_src 0 {vdd*bit2}
-VT3  trim3_src 0 {vdd*bit3}
-RT0  trim0_src trim0 1k
-RT1  trim1_src trim1 1k
-RT2  trim2_src trim2 1k
-RT3  trim3_src trim3 1k
-
-* next stage
-CLP  if_p 0 1p
-RLP  if_p 0 10k
-CLN  if_n 0 1p
-RLN  if_n 0 10k
+.include benches/pins.spice
+.include benches/lo_drive.spice
 
 * ----------------------------------------------------------------------------
 * runs

@@ -9,13 +9,6 @@ s11: anamix RF port match over every trim code, LO held in each state
 * ----------------------------------------------------------------------------
 .param code   = 0
 .param state  = 1
-.param bit0   = {code - 2*floor(code/2)}
-.param bit1   = {floor(code/2) - 2*floor(code/4)}
-.param bit2   = {floor(code/4) - 2*floor(code/8)}
-.param bit3   = {floor(code/8)}
-
-XDUT rf lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 vdd 0 anamix
-VDD  vdd 0 {vdd}
 
 * RF port: 50 ohm, DC block, current probe at the pin
 VRF  rf_src 0 dc 0 ac 1
@@ -23,34 +16,8 @@ RRF  rf_src rf_ac 50
 CRF  rf_ac rf_pin 100p
 VPIN rf_pin rf 0
 
-* LO pins at their self-bias level, two thirds of VDD from matched dividers
-VLOP lop_src 0 {vdd*2/3 + 0.15*state}
-VLON lon_src 0 {vdd*2/3 - 0.15*state}
-RLOP lop_src lo_p 50
-RLON lon_src lo_n 50
-
-* The quad gates are AC-coupled inside lo_buffer, so a DC level on the LO pins
-* cannot reach them. The quad is held here at the levels that the transient
-* reaches at its extremes, VDD plus and minus 0.2 V.
-VGP  gate_p 0 {vdd + 0.2*state}
-VGN  gate_n 0 {vdd - 0.2*state}
-RGP  gate_p xdut.lop_i 50
-RGN  gate_n xdut.lon_i 50
-
-IREF vdd iref 50u
-VT0  trim0_src 0 {vdd*bit0}
-VT1  trim1_src 0 {vdd*bit1}
-VT2  trim2_src 0 {vdd*bit2}
-VT3  trim3_src 0 {vdd*bit3}
-RT0  trim0_src trim0 1k
-RT1  trim1_src trim1 1k
-RT2  trim2_src trim2 1k
-RT3  trim3_src trim3 1k
-
-CLP  if_p 0 1p
-RLP  if_p 0 10k
-CLN  if_n 0 1p
-RLN  if_n 0 10k
+.include benches/pins.spice
+.include benches/lo_hold.spice
 
 * ----------------------------------------------------------------------------
 * sweep of codes and LO states

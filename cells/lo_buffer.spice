@@ -45,9 +45,9 @@ XM3 TAIL NB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=264 l=0.5 nf=33 ad=39.44 as=39.
 * The quad gates are AC-coupled and held at VDD, so the on switch sees VDD plus
 * half the swing. Its tail then rises by the same amount, which is the
 * headroom that M5 lacks at 1.62 V with a DC-coupled LO.
-XCCP OUTP LOP_I sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XCCN OUTN LON_I sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XRGP VDD  LOP_I VSS sky130_fd_pr__res_high_po w=0.69 l=10
-XRGN VDD  LON_I VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XCCP OUTP LOP_I sky130_fd_pr__cap_mim_m3_1 w=18 l=18            $ 0.65 pF, 0.78 of the swing reaches the gates
+XCCN OUTN LON_I sky130_fd_pr__cap_mim_m3_1 w=18 l=18            $ 0.65 pF, 0.78 of the swing reaches the gates
+XRGP VDD  LOP_I VSS sky130_fd_pr__res_high_po w=0.69 l=10        $ 4.8 kohm, 3 ns with the coupling capacitor
+XRGN VDD  LON_I VSS sky130_fd_pr__res_high_po w=0.69 l=10        $ 4.8 kohm, 3 ns with the coupling capacitor
 
 .ends lo_buffer

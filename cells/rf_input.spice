@@ -30,7 +30,7 @@ CD8  D7 VDD 32f
 * ----------------------------------------------------------------------------
 * gate bypass
 * ----------------------------------------------------------------------------
-* 6 pF on VB holds the common-gate node quiet at RF
+* 6 pF on VB and 3.2 pF on VC hold the gate nodes quiet at RF
 XCB  VB VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 XCC  VC VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 .ends rf_input

@@ -26,7 +26,7 @@ XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=
 * trim DAC
 * ----------------------------------------------------------------------------
 
-* one 1 um finger (3.1 uA) per LSB, 47 uA of I0
+* one 1 um finger (3.1 uA) per LSB, about 56 uA of I0
 XM0    D0    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS0    SUM   TRIM0 D0    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1    D1    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
@@ -40,10 +40,11 @@ XS3    SUM   TRIM3 D3    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 a
 * temperature branch
 * ----------------------------------------------------------------------------
 
-* The rising current is a weak-inversion Widlar: the Vgs difference of XMA and
-* XMW across XRW, so Vth cancels and the current goes as UT/R. XMPS takes a
-* fixed IREF copy off it, which steepens the slope to about +0.28 %/K of I0 at
-* code 5. XRW sets the slope and I0 together; XMPS sets the slope.
+* The rising current is a Widlar: the Vgs difference of XMA (moderate
+* inversion, 100 uA) and XMW (weak inversion) across XRW, so Vth cancels and
+* the current rises with UT/R. XMPS takes a fixed IREF copy off it, which
+* steepens the slope to about +0.24 %/K of I0 at code 5. XRW sets the slope
+* and I0 together; XMPS sets the slope.
 XMPA   NA    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=16 ad=23.2 as=24.65 pd=4.64 ps=29.28
 XMA    NA    NA    VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 * own p-well with the body on the source, so body effect leaves the Vgs difference alone
@@ -57,7 +58,8 @@ XMPS   SUM   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=100 nf=10 ad=14.5 
 * ----------------------------------------------------------------------------
 
 XMP0   SUM   SUM   VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=16 ad=23.2 as=26.1 pd=4.64 ps=25.22
-* 36:16 mirror, so I0 = 18 I_SUM; wide for headroom at 1.62 V
+* 36:16 mirror into the 1/8 replica, so I0 is about 18 I_SUM; wide for
+* headroom at 1.62 V
 XMPB   VB    SUM   VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=360 nf=36 ad=52.2 as=55.1 pd=10.44 ps=31.02
 XMPC   VC    SUM   VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=360 nf=36 ad=52.2 as=55.1 pd=10.44 ps=31.02
 
@@ -92,7 +94,9 @@ XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 a
 * VC replica
 * ----------------------------------------------------------------------------
 
-XM8R   VC    VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=3 ad=2.9 as=2.9 pd=6.16 ps=6.16
+* w 12 rather than 15 lifts VC a little, so that I7 matches I5 within 2 % at
+* code 5 from ss_cold to ff_cold
+XM8R   VC    VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16
 XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
 
 .ends trim_bias

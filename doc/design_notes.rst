@@ -37,7 +37,7 @@ The following fixes were made, in this order:
 
 The price of fix 2 is that a DC level on the LO pins no longer reaches the
 quad. The s11 and noise decks therefore hold the quad gates directly, at VDD
-plus and minus 0.2 V through 50 ohm (section 4).
+plus and minus 0.2 V through 50 ohm.
 
 2 Models and simulation
 =======================
@@ -55,13 +55,117 @@ plus and minus 0.2 V through 50 ohm (section 4).
 3 Bias and buffers
 ==================
 
+* trim_bias, temperature branch: the first cut took a large Widlar current
+  (about 120 uA at the summing node) less a fixed 94 uA IREF copy. That gave
+  +0.52 %/K, and the resistor corner moved I0 at code 5 by 0.38 mA. The
+  branch now subtracts a smaller IREF copy (XMPS, 10 fingers of 6.25 uA) from
+  a Widlar set by XRW (l = 3.0 um), for +0.24 %/K. At code 5, 27 C and
+  1.8 V, I0 is 0.82 mA at tt, 0.70 mA at ss/high and 0.69 mA at ff/high,
+  against 0.99 mA at ss/low and ff/low (branch deck, schematic). A high R_L
+  thus gets a lower current, which is the direction the gain needs.
+* trim_bias, supply: at a fixed VB, I0 moved from 0.680 to 0.804 mA between
+  1.62 and 1.98 V, because M5 (L = 0.15 um) sees DIBL from a drain that
+  follows VDD, while the replica M5R is diode-connected. An NMOS copy of the
+  on quad device (XMQR, gate at VDD) now sits between VB and the drain of M5R,
+  so the replica's drain follows VDD too. I0 then stays within 2 to 4 % of
+  eight times the replica current at every supply. The rest of the spread
+  comes from the VB source PMOS, which runs out of headroom at 1.62 V (a
+  pending row), and from the summing node (+-2 %).
+* trim_bias, branch balance: with I0 about 2 % above eight times the replica
+  current, the VC replica held M7's drain low and I7/I5 reached 0.977 at
+  ss_cold. XM8R was narrowed from w = 15 to 12 um.
+
 * lo_buffer: with its inputs biased at 1.0 V the tail fell into triode at
   ss and 1.62 V (0.13 V across it, 1.16 mA). The inputs are biased at two
   thirds of VDD by matched res_high_po dividers, and the tail has 33 units.
 * if_buffer: at L = 0.15 um the follower's gds held the gain to 0.933 to
   0.94. The followers use L = 0.25 um.
 
-4 Wire loads
+4 Trim procedure
+================
+
+The first trim search referred the IF amplitude to the matched port level,
+half the source EMF. Because the trim moves I0, it moves R_in with R_b, and
+the tester reading of a matched micromixer follows R_L/(R_s + R_in) rather
+than the port gain. At tt the reading reached 9.5 dB only at code 11, where
+the port gain was 10.55 dB and R_in about 40 ohm, and the window then reached
+11.43 dB at 1.98 V and -20 C.
+
+The tester still reads only the IF amplitude, at a calibrated source level,
+as the specification states. It refers the reading to the port with a
+characterised port factor for each code, 20 log(|V_pin|/(V_s/2)), measured
+once from the schematic at tt, 27 C and 1.8 V (``make port-table``). At tt
+the estimate equals the port gain within 0.001 dB. At the resistor corners
+R_in at the picked code differs from the table, and the estimate is off by
+0.52 dB at ss/high and 0.59 dB at ff/low. This error is a project row
+(trim_port_error, at most 0.6 dB) and takes about half of the trimmed gain
+window. The three attempts at that row are recorded under ``doc/attempts``.
+
+5 Input stage runs
+==================
+
+The runs below are ``make branch`` (``signoff sim signoff/anamix.toml branch``)
+on the schematic at code 5, with the quad gates at VDD and no LO.
+
+The ratio I7/I5 is given over supply at each corner in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - tt
+     - 0.981
+     - 0.991
+     - 1.000
+   * - ss_hot
+     - 0.991
+     - 0.997
+     - 1.002
+   * - ss_cold
+     - 0.986
+     - 0.992
+     - 0.998
+   * - ff_cold
+     - 0.978
+     - 1.003
+     - 1.023
+
+I0 and the branch resistances at tt over temperature are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - I0 (mA)
+     - R_b5 (ohm)
+     - R_b6 (ohm)
+     - R_in at DC (ohm)
+   * - -20 C
+     - 0.716
+     - 97.9
+     - 97.2
+     - 48.8
+   * - 27 C
+     - 0.817
+     - 98.8
+     - 99.3
+     - 49.5
+   * - 85 C
+     - 0.916
+     - 102.5
+     - 103.7
+     - 51.5
+
+The 16-code sweep at tt (``make sweep``, transient, port gain) runs from
+6.92 dB at code 0 to 11.21 dB at code 15, monotonic, with steps from 0.62 dB
+(code 0 to 1) down to 0.08 dB (code 14 to 15). The first four steps exceed
+0.4 dB, because the gain is concave in I0 and the DAC is linear. This is a
+pending row.
+
+6 Wire loads
 ============
 
 Every net between blocks carries an estimated wire capacitance until the

@@ -43,6 +43,8 @@ def test_trim_conditions_replace_the_corner(testbench):
     assert ".param vdd=1.8\n" in deck and "vdd=1.62" not in deck
     assert ".param code = 11" in deck
     assert str(testbench.netlist) in deck and str(bench.TOP) in deck
+    assert f".include {bench.ROOT / 'benches' / 'pins.spice'}" in deck
+    assert ".include benches/" not in deck
 
 
 def test_corner_conditions_kept_when_not_given(testbench):

@@ -43,18 +43,24 @@ and temperature.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Conversion gain after trim | >= 8 dB | 8.24 dB | ss_hot | met on the schematic |
-| Trimmed gain window over supply and temperature | 8.5 to 10.5 dB | 8.02 to 11.57 dB | ff_cold | missed (met at tt: 8.65 to 10.13 dB) |
+| Conversion gain after trim | >= 8 dB | 8.26 dB | ss_hot | met on the schematic |
+| Trimmed gain window over supply and temperature | 8.5 to 10.5 dB | 8.02 to 11.61 dB | ff_cold | missed (tt: 8.68 to 10.19 dB, met) |
 | S11, 0.4 to 2.5 GHz, every code | <= -9 dB | -10.61 dB | ss_cold | met on the schematic |
-| IIP3 at the trimmed code | >= -10 dBm | -2.80 dBm | ff_cold | met on the schematic |
-| IF 3 dB bandwidth | >= 200 MHz | 780 MHz | ss_hot | met on the schematic |
-| Low-voltage yield, 10 mismatch samples | >= 7 dB | 8.11 dB | ss_hot, sample 4 | met on the schematic |
-| Supply current at code 15 | <= 13 mA | 6.30 mA | tt | met on the schematic |
-| Whole circuit at code 5, typical | >= 8 dB | 9.24 dB | tt | met on the schematic |
-| Whole circuit at code 5, every corner | >= 6 dB | 8.61 dB | ss_hot | met on the schematic |
+| IIP3 at the trimmed code | >= -10 dBm | -2.92 dBm | ff_cold | met on the schematic |
+| IF 3 dB bandwidth | >= 200 MHz | 781 MHz | ss_hot | met on the schematic |
+| Low-voltage yield, 10 mismatch samples | >= 7 dB | 8.13 dB | ss_hot, sample 4 | met on the schematic |
+| Supply current at code 15 | <= 13 mA | 6.31 mA | tt | met on the schematic |
+| Whole circuit at code 5, typical | >= 8 dB | 9.29 dB | tt | met on the schematic |
+| Whole circuit at code 5, every corner | >= 6 dB | 8.63 dB | ss_hot | met on the schematic |
 | Model against transistors | <= 0.5 dB | | | not built |
-| DSB noise figure, .noise estimate (stretch) | <= 14 dB | 15.97 dB | ff_cold | missed (tt: 14.85 dB) |
-| LO-to-IF isolation, 10 samples (stretch) | >= 40 dB | 32.72 dB | tt, sample 10 | missed |
+| DSB noise figure, .noise estimate (stretch) | <= 14 dB | 15.87 dB | ff_cold | missed (tt: 14.77 dB) |
+| LO-to-IF isolation, 10 samples (stretch) | >= 40 dB | 33.51 dB | tt, sample 10 | missed |
+
+The project's own rows from the design review (headroom of M5, M8, the quad
+and the VB source, branch balance, LO offset, settling, trim error, trim range
+at the process and resistor crossings, DAC step and monotonicity) are judged in
+the same run. Two of them are missed: the VB source has 4.8 mV of headroom at
+ss_cold, and the first DAC step is 0.62 dB.
 
 Rows that are missed, and parts not yet built, are listed with their figures in
 `signoff/pending`. The design failures met so far and their fixes are in the
