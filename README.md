@@ -79,6 +79,9 @@ make setup mix      # install the Python packages, run the mix bench at tt
 make setup test     # pytest, then signoff run on every configuration
 ```
 
+The run also plants the fault in `tests/faults/` (M7 with half the fingers
+of M6) in a copy of the project and requires function_typical to fail there.
+
 Design runs outside CI are `make branch` (input-stage currents and R_b over
 supply and temperature), `make sweep` (gain against code), `make gmid` (the
 gm/ID tables) and `make port-table` (the characterised port factor that the
