@@ -31,7 +31,8 @@ fails but a margin used by other findings is lost.
        42 to 62 ohm.
      - binding
      - Superseded by R2-2. The trim reads the IF alone, as the production
-       tester does, and the port error is carried in the window budget.
+       tester does, and refers it to the port with a characterised port
+       factor for each code.
      - ``tests/test_trim.py`` (40 and 62 ohm ports pick codes 11 and 3, a
        matched port code 7); the trim bench prints both readings.
    * - DR2
@@ -41,7 +42,8 @@ fails but a margin used by other findings is lost.
      - binding
      - r of about 30 ohm, I0 from 0.565 to 1.27 mA in 47 uA steps, and an
        out-of-range flag at code 0 or 15.
-     - ``make sweep`` (gain against code); ``tests/test_trim.py``
+     - rows trim_step, trim_monotonic and trim_range (codes 0 and 15 at
+       every transistor and resistor crossing); ``tests/test_trim.py``
        (out-of-range at both ends).
    * - DR3
      - The tail and mirror poles were missing from the gain budget, about
@@ -56,8 +58,8 @@ fails but a margin used by other findings is lost.
      - binding
      - Cascode M8 over M7, with VC from a replica that holds M7's drain at
        M6's level.
-     - ``make branch`` (I7/I5 at 1.62, 1.8 and 1.98 V); mix bench
-       branch_error_pct at every corner.
+     - row branch_balance (trim bench, picked code, every corner);
+       ``make branch`` (I7/I5 at 1.62, 1.8 and 1.98 V).
    * - DR5
      - Gain drifted about 0.8 dB over -20 to 85 C at a fixed I0.
      - binding
@@ -68,15 +70,15 @@ fails but a margin used by other findings is lost.
      - margin
      - Replaced after simulation (see the design notes): the quad gates are
        AC-coupled and held at VDD, and each quad pair is body-tied to its tail.
-     - mix and trim benches print margin_m5_mv, margin_m8_mv, margin_quad_mv
-       and margin_vb_source_mv; the project's headroom rows.
+     - rows headroom_m5, headroom_m8, headroom_quad and headroom_vb_source
+       (trim bench, picked code); the mix bench prints the same margins.
    * - DR7
      - A trapezoid that starts at its low level charges the LO coupling
        capacitors to a 300 mV offset.
      - binding
      - The LO trapezoid starts at its mean, and the coupling time constant
        is under 2 ns.
-     - mix bench lo_offset_mv and gain_settling_db (two successive IF
+     - rows lo_offset and settling (mix bench, two successive IF
        periods).
    * - DR8
      - In .ac and .noise the LO coupling capacitors are open, so the quad is
@@ -93,13 +95,16 @@ fails but a margin used by other findings is lost.
        corners, beyond the trim range.
      - binding
      - The rising current is taken from a Vgs difference, so Vth cancels.
-     - trim_bias runs at the four crossings (design notes, section 3).
+     - row trim_range (trim_range bench at ss and ff with high and low
+       resistors).
    * - R2-2
      - The production tester reads only the IF amplitude, but the trim
        benches also read the RF pin, so they predict a better window than
        production reaches.
      - binding
      - The trim procedure and every trim bench pick the code from the IF
-       amplitude alone at a calibrated source level. The port error is part
-       of the window budget.
-     - trim, trim_window and iip3 benches; ``tests/test_trim.py``.
+       amplitude alone at a calibrated source level, with a characterised
+       port factor for each code. The remaining error (0.5 to 0.6 dB at the
+       resistor corners) is part of the window budget.
+     - row trim_port_error (estimate against the true port gain);
+       ``tests/test_trim.py``.
