@@ -60,7 +60,7 @@ The project's own rows from the design review (headroom of M5, M8, the quad
 and the VB source, branch balance, LO offset, settling, trim error, trim range
 at the process and resistor crossings, DAC step and monotonicity) are judged in
 the same run. Two of them are missed: the VB source has 4.8 mV of headroom at
-ss_cold, and the first DAC step is 0.62 dB.
+ss_cold (45.5 mV at ss_hot), and the first DAC step is 0.62 dB.
 
 Rows that are missed, and parts not yet built, are listed with their figures in
 `signoff/pending`. The design failures met so far and their fixes are in the
