@@ -46,4 +46,6 @@ The spread of I0 over supply fell from -13/+11 % to -9/+6 %, but R_b5 and R_b6
 parted by 6 ohm, which cost 5.7 dB of LO isolation, and the input lost 1.5 dB
 of match. About half of the supply spread comes from the bias chain (the
 replica current moves from 111.8 to 121.4 uA), which a longer M5 does not
-touch. The change was reverted.
+touch. The trim_window bench was not run for this attempt, because the loss
+of isolation and match already ruled the change out. The change was
+reverted.
