@@ -23,9 +23,12 @@ XM6  G6 G6 VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 p
 * 1:1 copy of M6
 XM7  D7 G6 VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=13.92 ps=24.5
 * cascode holds D7 at the level of G6 so that I7 equals I6
-XM8  TAILB VC D7 D7 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
+* Same size as M5, so TAILA and TAILB carry equal drain capacitance. With
+* M8 at half the width the tails ring unequally at twice the LO and the IF
+* carries the LO fundamental (35.5 dB isolation at tt, 45.2 dB at this size).
+XM8  TAILB VC D7 D7 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=13.92 ps=24.5
 * M8 body on its source keeps VC below the PMOS headroom limit at 1.62 V
-CD8  D7 VDD 32f
+CD8  D7 VDD 52f
 
 * ----------------------------------------------------------------------------
 * gate bypass

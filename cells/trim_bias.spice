@@ -94,9 +94,9 @@ XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 a
 * VC replica
 * ----------------------------------------------------------------------------
 
-* w 12 rather than 15 lifts VC a little, so that I7 matches I5 within 2 % at
-* the picked code at every corner (1.023 at code 5, ff_cold and 1.98 V)
-XM8R   VC    VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* w 24 rather than 30 (1/8 of M8) lifts VC a little, so that I7 matches I5
+* (-0.7 % at code 5, tt)
+XM8R   VC    VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=6.96 ps=9.28
 XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
 
 .ends trim_bias

@@ -191,3 +191,21 @@ macro is drawn. The values are listed in the table below and are placed in
      - 15 each
    * - TAILA, TAILB
      - 30 each
+
+7 LO-to-IF isolation
+====================
+
+The first landing gave 35.5 dB of LO-to-IF isolation at tt with no mismatch
+at all. Two causes were tried on the mix bench at tt with mismatch off
+(``signoff sim signoff/anamix.toml mix --corner tt --samples 0``, schematic).
+A 60 fF capacitor added to TAILA lowered the isolation to 30.8 dB, while M8
+at the width of M5 raised it to 40.3 dB with a branch error of +2.6 %. The
+LO fundamental therefore came mostly from the unequal drain capacitance of
+M5 (240 um) and M8 (120 um) on the two tails, which the quad charges and
+discharges at twice the LO as both switches pass through the low crossing.
+
+M8 now has the size of M5, and the VC replica device XM8R is 24 um (1/10 of
+M8, as before), which gives a branch error of -0.7 % and an isolation of
+45.2 dB at tt. The wider cascode lowers the gain at code 5 from 9.29 to
+8.81 dB, because D7 carries twice the capacitance behind 1/gm8, and the trim
+takes about one code more.
