@@ -105,6 +105,17 @@ def floor(t, v, freq, start, stop):
     return abs(linear - cubic) + 2 * PRINT_PRECISION * np.mean(np.abs(values))
 
 
+def settling(t, v, freq, start, stop):
+    """Change of the component at freq between the two halves of the window.
+
+    A steady tone reads the same in both halves, while start-up settling
+    leaks into every bin and decays. The difference is taken as the settling
+    floor of tone() over the whole window.
+    """
+    middle = (start + stop) / 2
+    return abs(tone(t, v, freq, start, middle) - tone(t, v, freq, middle, stop))
+
+
 def _db(ratio):
     if not ratio > 0:
         raise ValueError("no signal to take a ratio of")
@@ -150,11 +161,14 @@ def iip3_dbm(t, if_p, if_n, rf_pin, f_rf1, f_rf2, f_lo, start, stop, r_ref=50.0)
     inputs = [abs(tone(t, rf_pin, f, start, stop)) for f in (f_rf1, f_rf2)]
     outputs = [abs(tone(t, if_diff, f, start, stop)) for f in fundamental]
     products = [abs(tone(t, if_diff, f, start, stop)) for f in im3]
-    rf_floors = [floor(t, rf_pin, f, start, stop) for f in (f_rf1, f_rf2)]
+    rf_floors = [floor(t, rf_pin, f, start, stop) + settling(t, rf_pin, f, start, stop)
+                 for f in (f_rf1, f_rf2)]
     if_floors = [floor(t, if_p, f, start, stop) + floor(t, if_n, f, start, stop)
+                 + settling(t, if_diff, f, start, stop)
                  for f in fundamental + im3]
 
-    # An IM3 product lost in the transform error would give a made-up IIP3.
+    # An IM3 product lost in the transform error or in start-up settling
+    # would give a made-up IIP3.
     for name, amplitude, limit in (
         ("lower RF tone", inputs[0],   rf_floors[0]),
         ("upper RF tone", inputs[1],   rf_floors[1]),

@@ -7,10 +7,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anamix import measure  # noqa: E402
-from anamix.bench import F_LO, SETTLE, Testbench, print_trim, trim_at_test  # noqa: E402
+from anamix.bench import F_LO, Testbench, print_trim, trim_at_test  # noqa: E402
 
+# The IF offset settles for some 40 ns after the tones start, and its leak
+# into the IM3 bins is comparable to the products before that. The capture
+# therefore starts at 50 ns and holds two 25 MHz periods, whose halves give
+# the extractor its settling floor.
 TONES = [(2.45e9, -30.0), (2.475e9, -30.0)]
-WINDOW = (SETTLE, SETTLE + 40e-9)
+WINDOW = (50e-9, 130e-9)
 
 
 def main():

@@ -51,6 +51,14 @@ plus and minus 0.2 V through 50 ohm.
 * The stand-alone ngspice runner first accepted a log in which a transient had
   stopped with "Timestep too small". It now fails on that message, on
   "doAnalyses" and on any "Error:" line.
+* The IIP3 extractor read -92 dBm from a capture with the tones at -100 dBm.
+  The differential IF offset was still settling in the window from 10 to
+  50 ns, and its leak into the IM3 bins (about 3e-7 V at tt) stood far above
+  the numerical floor, so the products counted as decided. The extractor now
+  adds a settling floor, the change of each bin between the two halves of the
+  window, and the iip3 bench captures two 25 MHz periods from 50 to 130 ns.
+  At -30 dBm per tone and tt, the IM3 products stand about 25 times above
+  that floor, and a capture at -80 dBm per tone is refused as undecided.
 
 3 Bias and buffers
 ==================

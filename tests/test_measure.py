@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from anamix.measure import (UndecidedError, bandwidth_mhz, conversion_gain_db, iip3_dbm,
+from anamix.measure import (UndecidedError, bandwidth_mhz, conversion_gain_db, floor, iip3_dbm,
                             read_wrdata, tone)
 
 F_LO   = 2.40e9
@@ -16,6 +16,7 @@ F_IF   = 50e6
 STEP   = 1e-12
 START  = 10e-9
 STOP   = 50e-9
+STOP_2 = 90e-9       # two-tone window, two periods of 25 MHz
 A_RF   = 0.01        # -30 dBm into 50 ohm
 CM     = 0.9
 
@@ -26,7 +27,7 @@ def cosine(t, freq, amplitude, phase=0.0):
 
 @pytest.fixture(scope="module")
 def t():
-    return np.arange(0, STOP + STEP / 2, STEP)
+    return np.arange(0, STOP_2 + STEP / 2, STEP)
 
 
 # ----------------------------------------------------------------------------
@@ -57,7 +58,7 @@ def test_tone_wrong_bin_reads_nothing(t):
 @pytest.mark.parametrize("freq, start, stop", [
     (60e6, START, STOP),            # 2.4 periods
     (F_IF, -10e-9, 30e-9),          # before the data
-    (F_IF, 20e-9, 60e-9),           # after the data
+    (F_IF, 60e-9, 100e-9),          # after the data
     (F_IF, 30e-9, 30e-9),
     (0.0, START, STOP),
 ])
@@ -129,7 +130,7 @@ def expected_iip3(im3, gain=3.0):
 @pytest.mark.parametrize("lower_im3, upper_im3", [(3e-4, 1e-4), (1e-4, 3e-4)])
 def test_iip3_known_answer_worst_side(t, lower_im3, upper_im3):
     if_p, if_n, rf = two_tone(t, lower_im3, upper_im3)
-    worst, sides = iip3_dbm(t, if_p, if_n, rf, F_RF, F_RF2, F_LO, START, STOP)
+    worst, sides = iip3_dbm(t, if_p, if_n, rf, F_RF, F_RF2, F_LO, START, STOP_2)
 
     assert sides["input_dbm"] == pytest.approx((-30, -30), abs=0.01)
     assert sides["lower_dbm"] == pytest.approx(expected_iip3(lower_im3), abs=0.01)
@@ -141,30 +142,62 @@ def test_iip3_known_answer_worst_side(t, lower_im3, upper_im3):
 def test_iip3_product_at_wrong_if_is_not_read(t, f_lower, f_upper):
     if_p, if_n, rf = two_tone(t, 1e-4, 1e-4, f_lower, f_upper)
     with pytest.raises(UndecidedError):
-        iip3_dbm(t, if_p, if_n, rf, F_RF, F_RF2, F_LO, START, STOP)
+        iip3_dbm(t, if_p, if_n, rf, F_RF, F_RF2, F_LO, START, STOP_2)
 
 
 def test_iip3_product_below_floor_is_undecided(t):
     if_p, if_n, rf = two_tone(t, 1e-4, 1e-11)
     with pytest.raises(UndecidedError):
-        iip3_dbm(t, if_p, if_n, rf, F_RF, F_RF2, F_LO, START, STOP)
+        iip3_dbm(t, if_p, if_n, rf, F_RF, F_RF2, F_LO, START, STOP_2)
 
 
 def test_iip3_resampling_leakage_is_undecided():
     rng = np.random.default_rng(3)
-    coarse = np.concatenate(([0.0], np.cumsum(rng.uniform(5e-12, 20e-12, 5000))))
+    coarse = np.concatenate(([0.0], np.cumsum(rng.uniform(5e-12, 20e-12, 8000))))
     if_p, if_n, rf = two_tone(coarse, 0.0, 0.0)
     feedthrough = cosine(coarse, F_RF, 0.2)
-    leak = abs(tone(coarse, 2 * feedthrough, 25e6, START, STOP))
+    leak = abs(tone(coarse, 2 * feedthrough, 25e6, START, STOP_2))
     assert leak > 1e-6
     with pytest.raises(UndecidedError):
-        iip3_dbm(coarse, if_p + feedthrough, if_n - feedthrough, rf, F_RF, F_RF2, F_LO, START, STOP)
+        iip3_dbm(coarse, if_p + feedthrough, if_n - feedthrough, rf, F_RF, F_RF2, F_LO, START, STOP_2)
+
+
+def start_up(t, amplitude=5e-3, tau=8e-9):
+    return amplitude * np.exp(-t / tau)
+
+
+def test_iip3_no_rf_settling_is_undecided(t):
+    # tones at -90 dBm and no IM3 at all, with an IF offset still settling
+    # that leaks into the IM3 bins above the numerical floor
+    if_p, if_n, rf = two_tone(t, 0.0, 0.0)
+    scale = 1e-3
+    quiet_p = CM + (if_p - CM) * scale + start_up(t, 1e-5)
+    quiet_n = CM + (if_n - CM) * scale - start_up(t, 1e-5)
+    quiet_rf = 0.9 + (rf - 0.9) * scale
+    leak = abs(tone(t, quiet_p - quiet_n, 25e6, START, STOP_2))
+    numerical = floor(t, quiet_p, 25e6, START, STOP_2) + floor(t, quiet_n, 25e6, START, STOP_2)
+    assert leak > 10 * numerical
+    with pytest.raises(UndecidedError, match="IM3"):
+        iip3_dbm(t, quiet_p, quiet_n, quiet_rf, F_RF, F_RF2, F_LO, START, STOP_2)
+
+
+def test_iip3_settled_capture_keeps_its_answer(t):
+    if_p, if_n, rf = two_tone(t, 3e-4, 1e-4)
+    worst, _ = iip3_dbm(t, if_p + start_up(t, tau=1e-9), if_n - start_up(t, tau=1e-9), rf,
+                        F_RF, F_RF2, F_LO, START, STOP_2)
+    assert worst == pytest.approx(expected_iip3(3e-4), abs=0.01)
+
+
+def test_iip3_window_without_two_halves(t):
+    if_p, if_n, rf = two_tone(t, 1e-4, 1e-4)
+    with pytest.raises(ValueError, match="periods"):
+        iip3_dbm(t, if_p, if_n, rf, F_RF, F_RF2, F_LO, START, STOP)
 
 
 def test_iip3_tone_order(t):
     if_p, if_n, rf = two_tone(t, 1e-4, 1e-4)
     with pytest.raises(ValueError):
-        iip3_dbm(t, if_p, if_n, rf, F_RF2, F_RF, F_LO, START, STOP)
+        iip3_dbm(t, if_p, if_n, rf, F_RF2, F_RF, F_LO, START, STOP_2)
 
 
 # ----------------------------------------------------------------------------
