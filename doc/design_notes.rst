@@ -57,7 +57,7 @@ plus and minus 0.2 V through 50 ohm.
   the numerical floor, so the products counted as decided. The extractor now
   adds a settling floor, the change of each bin between the two halves of the
   window, and the iip3 bench captures two 25 MHz periods from 50 to 130 ns.
-  At -30 dBm per tone and tt, the IM3 products stand about 25 times above
+  At -30 dBm per tone and tt, the IM3 products stand 200 times above
   that floor, and a capture at -80 dBm per tone is refused as undecided.
 
 3 Bias and buffers
