@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/anamix.toml
 CORNER  ?= tt
 
-.PHONY: all setup gmid port-table mix test pytest signoff branch sweep clean
+.PHONY: all setup gmid port-table port-table-built mix test pytest signoff branch sweep clean
 
 all: test
 
@@ -34,7 +34,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: port-table-built
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "== $$config"; \
 	    $(SIGNOFF) run $$config -j $$(nproc) || exit 1; \
@@ -55,3 +55,8 @@ clean:
 
 port-table:
 	$(PYTHON) tools/port_table.py --out anamix/port_factor_tt.csv
+
+# rebuilt for sign-off, which compares it with the committed table
+port-table-built:
+	mkdir -p build
+	$(PYTHON) tools/port_table.py --out build/port_factor_tt.csv
