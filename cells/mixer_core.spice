@@ -4,10 +4,4 @@
 .subckt mixer_core RF VB VC LOP_I LON_I IFP_I IFN_I VDD VSS
 XIN   RF VB VC TAILA TAILB VDD VSS rf_input
 XQUAD TAILA TAILB LOP_I LON_I IFP_I IFN_I VDD VSS switching_quad
-
-* ----------------------------------------------------------------------------
-* wire loads (estimates until the core is drawn)
-* ----------------------------------------------------------------------------
-CWTA  TAILA VSS 30f
-CWTB  TAILB VSS 30f
 .ends mixer_core

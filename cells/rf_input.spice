@@ -8,9 +8,7 @@
 * ----------------------------------------------------------------------------
 * M5 sits near gm/ID 17 at 0.8 mA, so 1/gm5 is about 70 ohm and R_b about 100 ohm
 XM5  TAILA VB S5 S5 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=13.92 ps=24.5
-* own p-well in deep n-well, body on the source; the well junction is an
-* estimated capacitance because the kit's junction diode stalls the transient
-CD5  S5 VDD 52f
+* own p-well in deep n-well, body on the source
 * r of 29 ohm sets linearity and the R_b floor
 XR1  S5 RF sky130_fd_pr__res_generic_po w=4 l=2.4
 
@@ -28,7 +26,6 @@ XM7  D7 G6 VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 p
 * carries the LO fundamental (35.5 dB isolation at tt, 45.2 dB at this size).
 XM8  TAILB VC D7 D7 sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=13.92 ps=24.5
 * M8 body on its source keeps VC below the PMOS headroom limit at 1.62 V
-CD8  D7 VDD 52f
 
 * ----------------------------------------------------------------------------
 * gate bypass

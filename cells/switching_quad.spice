@@ -14,10 +14,6 @@ XM2  IFN_I LON_I TAILA TAILA sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 a
 XM3  IFP_I LON_I TAILB TAILB sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 XM4  IFN_I LOP_I TAILB TAILB sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 
-* p-well junctions to the deep n-well (estimates)
-CWA  TAILA VDD 45f
-CWB  TAILB VDD 45f
-
 * ----------------------------------------------------------------------------
 * loads
 * ----------------------------------------------------------------------------
