@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/anamix.toml
 CORNER  ?= tt
 
-.PHONY: all setup gmid port-table mix test pytest signoff branch sweep clean
+.PHONY: all setup gmid port-table mix test pytest signoff gds branch sweep clean
 
 all: test
 
@@ -19,6 +19,12 @@ setup:
 
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid_tt.csv
+
+# ----------------------------------------------------------------------------
+# layout
+# ----------------------------------------------------------------------------
+gds:
+	$(PYTHON) cells/layout/mixer_core.py --out build/gds/mixer_core.gds
 
 # ----------------------------------------------------------------------------
 # main job: the mix bench at one corner
@@ -34,7 +40,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "== $$config"; \
 	    $(SIGNOFF) run $$config -j $$(nproc) || exit 1; \

@@ -253,11 +253,11 @@ def isolated_well(canvas, pring, deep=True):
     return nring, outer
 
 
-def isolated_nfet(canvas, x, y, width, sd_nets, gate_sides, buses, reach):
+def isolated_nfet(canvas, x, y, width, sd_nets, gate_sides, buses, reach, deep=True):
     device = mosfet(canvas, x, y, width, sd_nets, gate_sides, buses, reach)
     pring = device["outline"].grow(RING_CLEAR + TAP_WIDTH)
     device["pring"] = tap_ring(canvas, pring, "psdm")
-    device["nring"], device["well"] = isolated_well(canvas, pring)
+    device["nring"], device["well"] = isolated_well(canvas, pring, deep)
     return device
 
 
