@@ -145,16 +145,23 @@ def mosfet(canvas, x, y, width, sd_nets, gate_sides, buses, reach):
     canvas.rect("diff", diff)
     canvas.rect("nsdm", diff.grow(IMPLANT))
 
-    # source and drain strips
+    # source and drain strips: li over the whole finger, met1 only under
+    # the met2 row of the strip's own net, which keeps drain-source wiring
+    # capacitance to the li
     strips = []
     for index, net in enumerate(sd_nets):
         centre = x + index * PITCH + SD_WIDTH / 2
         column = Box(centre - CUT / 2, y + 0.1, centre + CUT / 2, y + width - 0.1)
         canvas.cuts("licon", column, CUT, LICON_SPACE)
         canvas.rect("li", Box(centre - CUT / 2, y + 0.04, centre + CUT / 2, y + width - 0.04))
-        mcons = canvas.cuts("mcon", column, CUT, MCON_SPACE)
-        strip = canvas.rect("met1", Box(centre - STRIP / 2, mcons.y0 - 0.06, centre + STRIP / 2, mcons.y1 + 0.06))
-        strips.append((net, strip))
+        for row_net, bottom, top in buses:
+            if row_net != net:
+                continue
+            mcons = canvas.cuts("mcon", Box(column.x0, max(column.y0, y + bottom), column.x1,
+                                            min(column.y1, y + top)), CUT, MCON_SPACE)
+            strip = canvas.rect("met1", Box(centre - STRIP / 2, mcons.y0 - 0.06,
+                                            centre + STRIP / 2, mcons.y1 + 0.06))
+            strips.append((net, strip))
 
     # gate fingers and poly bars
     bars = {}
@@ -199,7 +206,7 @@ def mosfet(canvas, x, y, width, sd_nets, gate_sides, buses, reach):
         rows.setdefault(net, row)
         row_list.append((net, row))
         for strip_net, strip in strips:
-            if strip_net == net:
+            if strip_net == net and strip.y0 < row.y1 and strip.y1 > row.y0:
                 canvas.cuts("via1", Box(strip.x0 + 0.055, max(row.y0, strip.y0) + 0.085,
                                         strip.x1 - 0.055, min(row.y1, strip.y1) - 0.085),
                             VIA1, VIA1_SPACE)
