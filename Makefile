@@ -2,12 +2,13 @@
 # Makefile: anamix simulations, tests and sign-off
 # ============================================================================
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/anamix.toml
 CORNER  ?= tt
 
-.PHONY: all setup gmid port-table mix test pytest signoff gds branch sweep clean
+.PHONY: all setup gmid port-table mix test pytest signoff gds layout-png branch sweep clean
 
 all: test
 
@@ -25,6 +26,9 @@ gmid:
 # ----------------------------------------------------------------------------
 gds:
 	$(PYTHON) cells/layout/mixer_core.py --out build/gds/mixer_core.gds
+
+layout-png: gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/mixer_core.gds doc/mixer_core_layout.png
 
 # ----------------------------------------------------------------------------
 # main job: the mix bench at one corner

@@ -209,3 +209,96 @@ M8, as before), which gives a branch error of -0.7 % and an isolation of
 45.2 dB at tt. The wider cascode lowers the gain at code 5 from 9.29 to
 8.81 dB, because D7 carries twice the capacitance behind 1/gm8, and the trim
 takes about one code more.
+
+8 Layout of the core
+====================
+
+mixer_core is drawn by ``cells/layout/mixer_core.py`` (``make gds``), which
+writes ``build/gds/mixer_core.gds``. The load resistors are placed at the top,
+the two quad pairs below them, M5 and M8 below the pairs, M6 and M7 below
+those, and the VB and VC capacitors at the bottom. R1 and R2 are placed to the
+left of M5, with the RF pin on their common met1 bar. Inside each device the
+source and drain nets run on met2 rows, the blocks are joined by vertical met3
+straps, and met4 is used only for the MIM top plates. The core passes DRC
+(KLayout and Magic) and LVS in ``signoff run signoff/mixer_core.toml`` and
+covers 11187 um2, most of it the two capacitors (``doc/mixer_core_layout.png``,
+``make layout-png``).
+
+The extraction gives the well junctions as linear capacitances to VDD, not as
+the kit's deep n-well diodes. A single isolated nfet (10/0.15 um, nf = 4) was
+drawn and extracted first, and a 20 ns transient of its netlist at tt ran to
+the end. The estimated well and tail capacitors were therefore removed from
+the core's schematic.
+
+The failures met, with cause and fix, are listed below.
+
+1. DRC, first run: 132 KLayout m1.5 and 528 Magic met1.5 errors. The met1
+   strip on each source and drain was sized from the diffusion while its mcon
+   column was centred, which left 0.045 um of end enclosure instead of
+   0.06 um. The strip is now sized from the mcon column.
+2. Extraction, IF balance: with the quad rows ordered tail, IFN_I, IFP_I,
+   IFP_I coupled 3.87 fF to LOP_I while IFN_I coupled 1.74 fF to LON_I, and
+   the two IF nets differed by 1.3 fF to the tails. The rows are now tail,
+   IFP_I, IFN_I, tail, so each IF row has one tail and the other IF row as
+   neighbours.
+3. Extraction, gain: with met1 over the whole height of every source and
+   drain strip, M5 and M8 carried 50.7 fF from drain to source, and G6 and D7
+   carried 74.3 fF and 52.3 fF to VSS. The if_bandwidth bench at tt gave
+   8.33 dB at 50 MHz on the extracted core against 9.36 dB on the schematic,
+   and 9.40 dB with only the wiring capacitors of the extraction removed. Met1
+   and mcon now cover a strip only under the met2 row of its own net, and li
+   carries the current along the finger. This gives 25.0 fF, 45.8 fF and
+   24.5 fF, and 8.57 dB.
+4. The mix deck reads device currents and Vdsat through the schematic's
+   instance names (@m.xdut.xcore...), which the extraction renumbers, so it
+   stops with "no such vector" on the extracted core. The figures below for
+   mix were taken from a copy of the deck without the core's headroom and
+   branch probes.
+5. core_s11 is met on the extracted core, with -10.10 dB at ss_cold (limit
+   -9 dB), but signoff counts the row as open while lo_buffer, if_buffer and
+   trim_bias have no layout.
+
+The extracted well and tail capacitances that replace the estimates are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Estimate (fF)
+     - Extracted (fF)
+   * - S5 to VDD (M5 well)
+     - 52
+     - 37.8
+   * - D7 to VDD (M8 well)
+     - 52
+     - 37.9
+   * - TAILA, TAILB to VDD (quad wells)
+     - 45 each
+     - 27.7 each
+   * - TAILA, TAILB to VSS (wiring)
+     - 30 each
+     - 1.9 each
+
+The macro's figures at tt with mismatch off, extracted core against
+schematic core, are given in the table below. The other blocks are schematic
+in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - Schematic
+   * - gain_db (mix)
+     - 8.58
+     - 9.37
+   * - lo_if_isolation_db (mix)
+     - 46.1
+     - 40.5
+   * - s11_max_db (s11)
+     - -13.11
+     - -13.95
+   * - bw_mhz (if_bandwidth)
+     - 862
+     - 963
