@@ -2,12 +2,13 @@
 # Makefile: anamix simulations, tests and sign-off
 # ============================================================================
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/anamix.toml
 CORNER  ?= tt
 
-.PHONY: all setup gmid port-table port-table-built mix test pytest signoff branch sweep clean
+.PHONY: all setup gmid port-table port-table-built mix test pytest signoff gds layout-png branch sweep clean
 
 all: test
 
@@ -19,6 +20,15 @@ setup:
 
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid_tt.csv
+
+# ----------------------------------------------------------------------------
+# layout
+# ----------------------------------------------------------------------------
+gds:
+	$(PYTHON) cells/layout/mixer_core.py --out build/gds/mixer_core.gds
+
+layout-png: gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/mixer_core.gds doc/mixer_core_layout.png
 
 # ----------------------------------------------------------------------------
 # main job: the mix bench at one corner
@@ -34,7 +44,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: port-table-built
+signoff: gds port-table-built
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "== $$config"; \
 	    $(SIGNOFF) run $$config -j $$(nproc) || exit 1; \
