@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from anamix import measure
@@ -91,9 +92,151 @@ class Testbench:
         folder, _ = self.run(self.deck(control, params, tones, temp, vdd), name)
         return measure.read_wrdata(folder / "capture.dat", ["if_p", "if_n", "rf"])
 
-    def mix(self, name, code, temp=None, vdd=None):
-        """The mix deck's own runs at one code; returns its folder and log."""
-        return self.run(self.deck(self.control, {"code": code}, temp=temp, vdd=vdd), name)
+    def mix(self, name, code, temp=None, vdd=None, headroom=False):
+        """The mix deck's own runs at one code; returns its folder and log.
+
+        With headroom, the first transient also measures the margins of the
+        core's devices and the branch error, found in this run's netlist.
+        """
+        control = self.control
+        if headroom:
+            control = with_headroom(control, core_probes(self.netlist.read_text()))
+        return self.run(self.deck(control, {"code": code}, temp=temp, vdd=vdd), name)
+
+
+# ----------------------------------------------------------------------------
+# core devices, found by their terminals
+# ----------------------------------------------------------------------------
+
+# The extraction renumbers the core's devices finger by finger, so probes are
+# found from the gate and channel nets of mixer_core. Internal nets of an
+# instance take its name as a prefix (xin_s5), as in the extracted netlist.
+CORE = "xdut.xcore"
+NFET = "sky130_fd_pr__nfet_01v8"
+CORE_DEVICES = {
+    "m5": ("vb",     "taila",  "xin_s5"),
+    "m7": ("xin_g6", "xin_d7", "vss"),
+    "m8": ("vc",     "tailb",  "xin_d7"),
+    "m1": ("lop_i",  "ifp_i",  "taila"),
+    "m4": ("lop_i",  "ifn_i",  "tailb"),
+}
+
+
+@dataclass(frozen=True)
+class Probe:
+    device:   str    # ngspice name of one finger
+    fingers:  int    # fingers in parallel, all of one width
+    reversed: bool   # drain and source swapped against the role
+
+    def __call__(self, quantity):
+        return f"@{self.device}[{quantity}]"
+
+
+def _cards(text):
+    cards = []
+    for line in text.splitlines():
+        line = re.split(r"\s[$;]", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise ValueError(f"continuation with no card before it: {line!r}")
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    return cards
+
+
+def _subcircuits(text):
+    subcircuits, current = {}, None
+    for card in _cards(text):
+        words = card.lower().split()
+        if words[0] == ".subckt":
+            current = words[1]
+            subcircuits[current] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            subcircuits[current][1].append(words)
+    return subcircuits
+
+
+def _devices(subcircuits, name, path, nets, prefix, found):
+    ports, body = subcircuits[name]
+    for words in body:
+        if not words[0].startswith("x"):
+            continue
+        fields = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        model, nodes = fields[-1], [nets.get(n, prefix + n) for n in fields[:-1]]
+        if model in subcircuits:
+            inner_ports = subcircuits[model][0]
+            if len(inner_ports) != len(nodes):
+                raise ValueError(f"{words[0]} gives {len(nodes)} nodes to {model}")
+            _devices(subcircuits, model, f"{path}.{words[0]}", dict(zip(inner_ports, nodes)),
+                     f"{prefix}{words[0]}_", found)
+        elif model == NFET:
+            found.append((f"m.{path}.{words[0]}.m{NFET}", nodes, params.get("w")))
+
+
+def core_probes(netlist_text, cell="mixer_core"):
+    """One probe for each device of CORE_DEVICES, in a schematic or extracted netlist."""
+    subcircuits = _subcircuits(netlist_text)
+    if cell not in subcircuits:
+        raise ValueError(f"the netlist has no subcircuit {cell}")
+    ports = subcircuits[cell][0]
+    found = []
+    _devices(subcircuits, cell, CORE, {port: port for port in ports}, "", found)
+
+    probes = {}
+    for role, (gate, drain, source) in CORE_DEVICES.items():
+        matches = [(device, nodes[0] != drain, width) for device, nodes, width in found
+                   if nodes[1] == gate and {nodes[0], nodes[2]} == {drain, source}]
+        if not matches:
+            raise ValueError(f"no {NFET} in {cell} with gate {gate} between {drain} and {source}")
+        if len({width for _, _, width in matches}) != 1:
+            raise ValueError(f"the fingers of {role} differ in width")
+        device, reversed_, _ = min(matches, key=lambda match: match[1])
+        probes[role] = Probe(device, len(matches), reversed_)
+    return probes
+
+
+def with_headroom(control, probes, window=("10n", "50n")):
+    """The mix control with margins and branch currents after its first capture."""
+    start, stop = window
+    saves = " ".join(probe(q) for probe in probes.values() for q in ("id", "vds", "vdsat"))
+    lines = []
+    for role, probe in probes.items():
+        sign = "-" if probe.reversed else ""
+        lines.append(f"let vov_{role} = {sign}{probe('vds')} - {probe('vdsat')}")
+        lines.append(f"meas tran margin_{role} min vov_{role} from={start} to={stop}")
+    for role in ("m5", "m7"):
+        probe = probes[role]
+        sign = "-" if probe.reversed else ""
+        lines.append(f"meas tran id_{role} avg {probe('id')} from={start} to={stop}")
+        lines.append(f"let i_{role} = {sign}{probe.fingers}*id_{role}")
+    lines += [
+        "let branch_error_pct = 100*(i_m7 - i_m5)/i_m5",
+        "let i0_ma = 1000*i_m5",
+        "let margin_m5_mv = 1000*margin_m5",
+        "let margin_m8_mv = 1000*margin_m8",
+        "let margin_quad_mv = 1000*margin_m1",
+        "if margin_m4 < margin_m1",
+        "  let margin_quad_mv = 1000*margin_m4",
+        "end",
+    ]
+    for name in ("branch_error_pct", "i0_ma", "margin_m5_mv", "margin_m8_mv", "margin_quad_mv"):
+        lines.append(f'echo "{name} = $&{name}"')
+
+    control = _after_first(r"^save .*$", f"save {saves}", control)
+    return _after_first(r"^wrdata mix_tran\.dat .*$", "\n".join(lines), control)
+
+
+def _after_first(pattern, addition, text):
+    match = re.search(pattern, text, flags=re.M)
+    if not match:
+        raise RuntimeError(f"no line matches {pattern!r}")
+    return f"{text[:match.end()]}\n{addition}{text[match.end():]}"
 
 
 # ----------------------------------------------------------------------------

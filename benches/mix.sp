@@ -24,52 +24,17 @@ CRF  rf_ac rf 10p
 * runs
 * ----------------------------------------------------------------------------
 .control
-save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) i(vdd)
-+ @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xin.xm7.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[vds]
-+ @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xin.xm8.msky130_fd_pr__nfet_01v8[vds]
-+ @m.xdut.xcore.xin.xm8.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vds]
-+ @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vds]
-+ @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds]
-+ @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
+save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n)
+save @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
 tran 1p 50n 0 4p
 
 * capture and settling check: two IF periods after 10 ns
 wrdata mix_tran.dat v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n)
-meas tran i5 avg @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
-meas tran i7 avg @m.xdut.xcore.xin.xm7.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
-let branch_error_pct = 100*(i7 - i5)/i5
-let i0_ma = 1000*i5
-echo "branch_error_pct = $&branch_error_pct"
-echo "i0_ma = $&i0_ma"
 
-* headroom, Vds - Vdsat after settling
-let m5 = @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-let m8 = @m.xdut.xcore.xin.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xin.xm8.msky130_fd_pr__nfet_01v8[vdsat]
-let mq1 = @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let mq4 = @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+* VB source headroom after settling
 let mvb = abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran margin_m5 min m5 from=10n to=50n
-meas tran margin_m8 min m8 from=10n to=50n
-meas tran mq1_min min mq1 from=10n to=50n
-meas tran mq4_min min mq4 from=10n to=50n
 meas tran margin_vb min mvb from=10n to=50n
-let margin_quad = mq1_min
-if mq4_min < mq1_min
-  let margin_quad = mq4_min
-end
-let margin_m5_mv = 1000*margin_m5
-let margin_m8_mv = 1000*margin_m8
-let margin_quad_mv = 1000*margin_quad
 let margin_vb_source_mv = 1000*margin_vb
-echo "margin_m5_mv = $&margin_m5_mv"
-echo "margin_m8_mv = $&margin_m8_mv"
-echo "margin_quad_mv = $&margin_quad_mv"
 echo "margin_vb_source_mv = $&margin_vb_source_mv"
 
 * supply current at the highest code

@@ -17,7 +17,7 @@ def main():
     print_trim(trim, port_gain)
 
     # gain and headroom at the picked code, corner supply and temperature
-    folder, log = testbench.mix("corner", trim.code)
+    folder, log = testbench.mix("corner", trim.code, headroom=True)
     for name, value in figures(log, MARGINS).items():
         print(f"{name} = {value:.3f}")
     print(f"gain_db = {mix_figures(folder)['gain_db']:.4f}")

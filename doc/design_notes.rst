@@ -261,7 +261,17 @@ The failures met, with cause and fix, are listed below.
    instance names (@m.xdut.xcore...), which the extraction renumbers, so it
    stops with "no such vector" on the extracted core. The figures below for
    mix were taken from a copy of the deck without the core's headroom and
-   branch probes.
+   branch probes. The mix deck now carries no probe inside the core. The
+   trim bench finds M5, M7, M8 and the quad devices in the run's own netlist
+   by their gate and channel nets, takes one finger of each, and scales its
+   current by the number of fingers (``anamix/bench.py``). The tt run on the
+   extracted core gave a branch error of -0.80 % and margins of 211 mV (M5),
+   283 mV (M8) and 116 mV (quad) at code 8.
+6. The planted fault that draws M7 with half the fingers of M6 first changed
+   the schematic alone. With the core extracted, that change no longer
+   reaches the simulated netlist. The fault now changes the schematic and
+   the layout alike (every second M7 unit left as a dummy), so LVS still
+   matches, and function_typical falls to 4.33 dB at tt.
 5. core_s11 is met on the extracted core, with -10.10 dB at ss_cold (limit
    -9 dB), but signoff counts the row as open while lo_buffer, if_buffer and
    trim_bias have no layout.

@@ -90,3 +90,63 @@ def test_missing_figure_fails():
 def test_garbled_figure_fails():
     with pytest.raises(ValueError):
         bench.figures("margin_m5_mv = 17x\n", ["margin_m5_mv"])
+
+
+# ----------------------------------------------------------------------------
+# core probes
+# ----------------------------------------------------------------------------
+
+CASES = bench.ROOT / "tests" / "cases"
+SCHEMATIC = "".join((bench.ROOT / "cells" / f"{cell}.spice").read_text()
+                    for cell in ("mixer_core", "rf_input", "switching_quad"))
+MIX_CONTROL = ".control\nsave v(if_p)\ntran 1p 50n\nwrdata mix_tran.dat v(if_p)\nsave i(vdd)\n.endc"
+
+
+def test_probes_in_the_schematic():
+    probes = bench.core_probes(SCHEMATIC)
+    assert probes["m5"] == bench.Probe("m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8", 1, False)
+    assert probes["m7"].device == "m.xdut.xcore.xin.xm7.msky130_fd_pr__nfet_01v8"
+    assert probes["m8"].device == "m.xdut.xcore.xin.xm8.msky130_fd_pr__nfet_01v8"
+    assert probes["m1"].device == "m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8"
+    assert probes["m4"].device == "m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8"
+
+
+def test_probes_in_an_extraction():
+    probes = bench.core_probes((CASES / "extracted_core.spice").read_text())
+    assert probes["m5"] == bench.Probe("m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8", 2, False)
+    assert probes["m7"] == bench.Probe("m.xdut.xcore.x4.msky130_fd_pr__nfet_01v8", 2, True)
+    assert probes["m8"].device == "m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8"
+    assert probes["m1"] == bench.Probe("m.xdut.xcore.x8.msky130_fd_pr__nfet_01v8", 2, False)
+    assert probes["m4"] == bench.Probe("m.xdut.xcore.x13.msky130_fd_pr__nfet_01v8", 2, False)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".subckt mixer_core", ".subckt other_core"),
+    lambda text: text.replace(" VC ", " VB "),
+    lambda text: text.replace("X1 taila VB xin_s5 xin_s5 sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 "
+                              "as=0.725 ps=5.29 w=5", "X1 taila VB xin_s5 xin_s5 "
+                              "sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=2.5"),
+    lambda text: "+ w=1\n" + text,
+    lambda text: "",
+])
+def test_probes_refuse_a_wrong_netlist(change):
+    with pytest.raises(ValueError):
+        bench.core_probes(change((CASES / "extracted_core.spice").read_text()))
+
+
+def test_headroom_follows_the_first_capture():
+    probes = bench.core_probes((CASES / "extracted_core.spice").read_text())
+    control = bench.with_headroom(MIX_CONTROL, probes).splitlines()
+    assert control[1] == "save v(if_p)"
+    assert control[2].startswith("save @m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8[id]")
+    wrdata = control.index("wrdata mix_tran.dat v(if_p)")
+    assert control.index("save i(vdd)") > control.index('echo "margin_quad_mv = $&margin_quad_mv"') > wrdata
+    assert "let vov_m7 = -@m.xdut.xcore.x4.msky130_fd_pr__nfet_01v8[vds]" \
+           " - @m.xdut.xcore.x4.msky130_fd_pr__nfet_01v8[vdsat]" in control
+    assert "let i_m7 = -2*id_m7" in control and "let i_m5 = 2*id_m5" in control
+
+
+def test_headroom_needs_a_capture():
+    probes = bench.core_probes(SCHEMATIC)
+    with pytest.raises(RuntimeError):
+        bench.with_headroom(".control\nsave v(if_p)\ntran 1p 50n\n.endc", probes)
