@@ -162,10 +162,11 @@ MIX_PERIODS = ((10e-9, 30e-9), (30e-9, 50e-9))
 
 
 def mix_figures(folder):
-    """Gain, settling, LO isolation and LO offset from the mix deck's capture."""
+    """Gain, settling, LO isolation, LO offset and quad gate swing from the mix capture."""
     import numpy as np
 
-    t, v = measure.read_wrdata(Path(folder) / "mix_tran.dat", ["if_p", "if_n", "rf", "lo_p", "lo_n"])
+    names = ["if_p", "if_n", "rf", "lo_p", "lo_n", "lop_i", "lon_i"]
+    t, v = measure.read_wrdata(Path(folder) / "mix_tran.dat", names)
     f_if = F_RF - F_LO
     gains = [measure.conversion_gain_db(t, v["if_p"], v["if_n"], v["rf"], F_RF, f_if, *window)
              for window in MIX_PERIODS]
@@ -174,6 +175,7 @@ def mix_figures(folder):
     lo_diff = v["lo_p"] - v["lo_n"]
     lo_pin = abs(measure.tone(t, lo_diff, F_LO, *first))
     lo_at_if = abs(measure.tone(t, v["if_p"] - v["if_n"], F_LO, *first))
+    lo_gate = abs(measure.tone(t, v["lop_i"] - v["lon_i"], F_LO, *first))
     grid = np.linspace(*first, 20001)
 
     return {
@@ -182,4 +184,5 @@ def mix_figures(folder):
         "gain_settling_db":   abs(gains[1] - gains[0]),
         "lo_if_isolation_db": 20 * np.log10(lo_pin / lo_at_if),
         "lo_offset_mv":       1000 * np.mean(np.interp(grid, t, lo_diff)),
+        "lo_swing_mv":        1000 * lo_gate,
     }

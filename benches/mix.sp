@@ -24,7 +24,7 @@ CRF  rf_ac rf 10p
 * runs
 * ----------------------------------------------------------------------------
 .control
-save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) i(vdd)
+save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i) i(vdd)
 + @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xin.xm7.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[vds]
@@ -40,7 +40,7 @@ save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) i(vdd)
 tran 1p 50n 0 4p
 
 * capture and settling check: two IF periods after 10 ns
-wrdata mix_tran.dat v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n)
+wrdata mix_tran.dat v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i)
 meas tran i5 avg @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
 meas tran i7 avg @m.xdut.xcore.xin.xm7.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
 let branch_error_pct = 100*(i7 - i5)/i5
