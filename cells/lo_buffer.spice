@@ -20,23 +20,75 @@ XRBN LO_N VSS  VSS sky130_fd_pr__res_high_po w=0.69 l=30.73   $ 15 kohm
 * switching pair
 * ----------------------------------------------------------------------------
 
-XM1 OUTN LO_P TAIL VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32   $ full steering at 0.27 V input
-XM2 OUTP LO_N TAIL VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32   $ full steering at 0.27 V input
+XM1 OUTN LO_P TAIL VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=7.9 ps=7.9
+XM2 OUTP LO_N TAIL VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=7.9 ps=7.9
 
 * ----------------------------------------------------------------------------
 * loads
 * ----------------------------------------------------------------------------
 
-XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=2.2   $ 380 ohm, 0.55 V swing per side
-XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=2.2   $ 380 ohm, 0.55 V swing per side
+* Four units of the reference resistor in parallel per side
+XRLP1 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRLP2 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRLP3 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRLP4 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRLN1 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRLN2 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRLN3 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRLN4 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3
 
 * ----------------------------------------------------------------------------
 * tail
 * ----------------------------------------------------------------------------
 
-* Use 33 units rather than 30 because the tail runs at 0.2 to 0.5 V drain
-* against 0.78 V in the reference diode, which costs about 7 % of current.
-XM3 TAIL NB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=264 l=0.5 nf=33 ad=39.44 as=39.44 pd=281.86 ps=281.86   $ 33 units
+XM3 TAIL TD VSS VSS sky130_fd_pr__nfet_01v8 w=768 l=1 nf=96 ad=111.4 as=113.7 pd=27.84 ps=44.42
+XMTD TR TD VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
+XMPR TD VCMR TR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCTD TD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRCT1 VDD RC1 VSS sky130_fd_pr__res_high_po w=0.69 l=14.81
+XRCT2 RC1 VCMR VSS sky130_fd_pr__res_high_po w=0.69 l=14.81
+XRCB1 VCMR RC2 VSS sky130_fd_pr__res_high_po w=0.69 l=30.73
+XRCB2 RC2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30.73
+
+* ----------------------------------------------------------------------------
+* fixed reference from NB_LO
+* ----------------------------------------------------------------------------
+
+XMR0 RC NB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRC PR A RC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP0 PR PR VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
+XMPA A PR VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
+
+* ----------------------------------------------------------------------------
+* swing reference
+* ----------------------------------------------------------------------------
+
+XMG1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMG2 PG A SG VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
+XRG1 SG RG1 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRG2 RG1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XCA A VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XMP1 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+XMP2 B PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+XMP4 TD PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+
+XRA1 B RA1 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA2 RA1 RA2 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA4 RA3 RA4 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA5 RA4 RA5 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA6 RA5 RA6 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA7 RA6 RA7 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA8 RA7 RA8 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA9 RA8 RA9 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA10 RA9 RA10 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA11 RA10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3
+
+XMW B B SW VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
+XRW1 SW RW1 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRW2 RW1 RW2 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRW3 RW2 RW3 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRW4 RW3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3
 
 * ----------------------------------------------------------------------------
 * coupling to the quad gates
