@@ -20,8 +20,8 @@ XRBN LO_N VSS  VSS sky130_fd_pr__res_high_po w=0.69 l=30.73   $ 15 kohm
 * switching pair
 * ----------------------------------------------------------------------------
 
-XM1 OUTN LO_P TAIL VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XM2 OUTP LO_N TAIL VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=7.9 ps=7.9
+XM1 OUTN LO_P TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=3.48 ps=13.48
+XM2 OUTP LO_N TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=3.48 ps=13.48
 
 * ----------------------------------------------------------------------------
 * loads
@@ -41,9 +41,9 @@ XRLN4 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3
 * tail
 * ----------------------------------------------------------------------------
 
-XM3 TAIL TD VSS VSS sky130_fd_pr__nfet_01v8 w=768 l=1 nf=96 ad=111.4 as=113.7 pd=27.84 ps=44.42
+XM3 TAIL TD VSS VSS sky130_fd_pr__nfet_01v8 w=576 l=1 nf=72 ad=83.52 as=85.84 pd=20.88 ps=37.02
 XMTD TR TD VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
-XMPR TD VCMR TR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPR TD VCMR TR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
 XCTD TD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRCT1 VDD RC1 VSS sky130_fd_pr__res_high_po w=0.69 l=14.81
 XRCT2 RC1 VCMR VSS sky130_fd_pr__res_high_po w=0.69 l=14.81
@@ -72,6 +72,21 @@ XMP1 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16
 XMP2 B PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 XMP4 TD PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 
+
+XMW B B SW VSS sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=4.64 ps=21.22
+
+* ----------------------------------------------------------------------------
+* coupling to the quad gates
+* ----------------------------------------------------------------------------
+
+* The quad gates are AC-coupled and held at VDD, so the on switch sees VDD plus
+* half the swing. Its tail then rises by the same amount, which is the
+* headroom that M5 lacks at 1.62 V with a DC-coupled LO.
+XCCP OUTP LOP_I sky130_fd_pr__cap_mim_m3_1 w=26 l=26            $ 0.65 pF, 0.78 of the swing reaches the gates
+XCCN OUTN LON_I sky130_fd_pr__cap_mim_m3_1 w=26 l=26            $ 0.65 pF, 0.78 of the swing reaches the gates
+XRGP VDD  LOP_I VSS sky130_fd_pr__res_high_po w=0.69 l=10        $ 4.8 kohm, 3 ns with the coupling capacitor
+XRGN VDD  LON_I VSS sky130_fd_pr__res_high_po w=0.69 l=10        $ 4.8 kohm, 3 ns with the coupling capacitor
+
 XRA1 B RA1 VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRA2 RA1 RA2 VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po w=1.41 l=3
@@ -82,24 +97,12 @@ XRA7 RA6 RA7 VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRA8 RA7 RA8 VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRA9 RA8 RA9 VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRA10 RA9 RA10 VSS sky130_fd_pr__res_high_po w=1.41 l=3
-XRA11 RA10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3
-
-XMW B B SW VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
+XRA11 RA10 RA11 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA12 RA11 RA12 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA13 RA12 RA13 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA14 RA13 RA14 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA15 RA14 RA15 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA16 RA15 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRW1 SW RW1 VSS sky130_fd_pr__res_high_po w=1.41 l=3
-XRW2 RW1 RW2 VSS sky130_fd_pr__res_high_po w=1.41 l=3
-XRW3 RW2 RW3 VSS sky130_fd_pr__res_high_po w=1.41 l=3
-XRW4 RW3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3
-
-* ----------------------------------------------------------------------------
-* coupling to the quad gates
-* ----------------------------------------------------------------------------
-
-* The quad gates are AC-coupled and held at VDD, so the on switch sees VDD plus
-* half the swing. Its tail then rises by the same amount, which is the
-* headroom that M5 lacks at 1.62 V with a DC-coupled LO.
-XCCP OUTP LOP_I sky130_fd_pr__cap_mim_m3_1 w=18 l=18            $ 0.65 pF, 0.78 of the swing reaches the gates
-XCCN OUTN LON_I sky130_fd_pr__cap_mim_m3_1 w=18 l=18            $ 0.65 pF, 0.78 of the swing reaches the gates
-XRGP VDD  LOP_I VSS sky130_fd_pr__res_high_po w=0.69 l=10        $ 4.8 kohm, 3 ns with the coupling capacitor
-XRGN VDD  LON_I VSS sky130_fd_pr__res_high_po w=0.69 l=10        $ 4.8 kohm, 3 ns with the coupling capacitor
-
+XRW2 RW1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3
 .ends lo_buffer
