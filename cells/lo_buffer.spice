@@ -73,7 +73,7 @@ XMP2 B PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 
 XMP4 TD PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 
 
-XMW B B SW VSS sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=4.64 ps=21.22
+XMW B B SW VSS sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=32 ad=37.12 as=39.44 pd=9.28 ps=25.86
 
 * ----------------------------------------------------------------------------
 * coupling to the quad gates
@@ -82,10 +82,10 @@ XMW B B SW VSS sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=4.
 * The quad gates are AC-coupled and held at VDD, so the on switch sees VDD plus
 * half the swing. Its tail then rises by the same amount, which is the
 * headroom that M5 lacks at 1.62 V with a DC-coupled LO.
-XCCP OUTP LOP_I sky130_fd_pr__cap_mim_m3_1 w=26 l=26            $ 0.65 pF, 0.78 of the swing reaches the gates
-XCCN OUTN LON_I sky130_fd_pr__cap_mim_m3_1 w=26 l=26            $ 0.65 pF, 0.78 of the swing reaches the gates
-XRGP VDD  LOP_I VSS sky130_fd_pr__res_high_po w=0.69 l=10        $ 4.8 kohm, 3 ns with the coupling capacitor
-XRGN VDD  LON_I VSS sky130_fd_pr__res_high_po w=0.69 l=10        $ 4.8 kohm, 3 ns with the coupling capacitor
+XCCP OUTP LOP_I sky130_fd_pr__cap_mim_m3_1 w=32 l=32            $ 0.65 pF, 0.78 of the swing reaches the gates
+XCCN OUTN LON_I sky130_fd_pr__cap_mim_m3_1 w=32 l=32            $ 0.65 pF, 0.78 of the swing reaches the gates
+XRGP VDD  LOP_I VSS sky130_fd_pr__res_high_po w=0.69 l=4.2        $ 4.8 kohm, 3 ns with the coupling capacitor
+XRGN VDD  LON_I VSS sky130_fd_pr__res_high_po w=0.69 l=4.2        $ 4.8 kohm, 3 ns with the coupling capacitor
 
 XRA1 B RA1 VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRA2 RA1 RA2 VSS sky130_fd_pr__res_high_po w=1.41 l=3
@@ -102,7 +102,11 @@ XRA12 RA11 RA12 VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRA13 RA12 RA13 VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRA14 RA13 RA14 VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRA15 RA14 RA15 VSS sky130_fd_pr__res_high_po w=1.41 l=3
-XRA16 RA15 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA16 RA15 RA16 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA17 RA16 RA17 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA18 RA17 RA18 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA19 RA18 RA19 VSS sky130_fd_pr__res_high_po w=1.41 l=3
+XRA20 RA19 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRW1 SW RW1 VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRW2 RW1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3
 .ends lo_buffer
