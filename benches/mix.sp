@@ -24,12 +24,12 @@ CRF  rf_ac rf 10p
 * runs
 * ----------------------------------------------------------------------------
 .control
-save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n)
+save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i)
 save @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
 tran 1p 50n 0 4p
 
 * capture and settling check: two IF periods after 10 ns
-wrdata mix_tran.dat v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n)
+wrdata mix_tran.dat v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i)
 
 * VB source headroom after settling
 let mvb = abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
