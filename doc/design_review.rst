@@ -9,8 +9,9 @@ anamix Design Review Record
 1 Findings
 ==========
 
-The plan was reviewed twice before design work by reviewers who had only the
-requirements and the plan. Each finding below was worked as a concrete case.
+The plan was reviewed twice before design work, and its second version once,
+by reviewers who had only the requirements and the plan. Each finding below
+was worked as a concrete case.
 The table gives the failing case, its severity, the fix, and the test or run
 that covers it. Severity is *binding* where a binding row of the specification
 fails, *stretch* where only a stretch row fails, and *margin* where no row
@@ -108,3 +109,63 @@ fails but a margin used by other findings is lost.
        resistor corners) is part of the window budget.
      - row trim_port_error (estimate against the true port gain);
        ``tests/test_trim.py``.
+   * - R3-1
+     - The second version's window budget summed to 10.54 dB at ss with low
+       resistors, 1.98 V and -20 C: 0.61 dB of trim error, 0.15 dB of half
+       a step, 0.13 dB of non-Gin supply drift and 0.15 dB of Gin drift at an
+       I0 held only within 2 %.
+     - binding
+     - The budget carries the measured 0.61 dB of trim error, I0 held within
+       1 % and the LO swing within 3 % over supply, and a DAC step of at most
+       0.2 dB near the picked codes, for 0.90 dB at a resistor corner.
+     - row trimmed_gain_window (trim_window at tt, ss_hot and ff_cold); row
+       crossing_gain in the crossings configuration (trim bench at ss and ff
+       with low resistors at 1.98 V and both temperatures, and the other
+       crossings); attempts recorded under ``doc/attempts``.
+   * - R3-2
+     - A DAC that mirrors the constant IREF under a fixed rising share gives
+       each code the slope S/I0(code). The codes that ss (high resistors) and
+       ff (low resistors) pick differ 1.51 times in I0, while they need 0.30
+       and 0.49 %/K, so the best single share is at least 0.5 dB off.
+     - binding
+     - The DAC's base and its binary fingers mirror one current that
+       trim_bias makes with the temperature law of the input stage, so the
+       relative slope of I0 does not depend on the code.
+     - trim_window at ss_hot and ff_cold (picked codes far apart); row
+       trim_step and trim_monotonic (code_sweep); row trim_range.
+   * - R3-3
+     - A tail set by a bare Vgs difference over res_high_po raises the LO
+       swing 14 to 19 % from 27 to 85 C, so the on gate, the tails and the
+       quad's source rise 21 to 35 mV and the 15 mV quad margin at ff,
+       1.98 V, 85 C, high resistors becomes negative.
+     - binding
+     - lo_buffer sets its tail from a Vgs plus a scaled Vgs difference over
+       the load's own res_high_po units, so the swing at the quad gates has a
+       temperature coefficient near zero and follows a ratio of identical
+       resistors.
+     - row crossing_margin_quad at ff_hv_hot_hr and ff_hv_hot_lr (trim bench,
+       crossings configuration); lo_swing_mv printed by the mix bench at every
+       corner and crossing; rows lo_loop_stability and lo_startup for the
+       buffer's reference loop.
+   * - R3-4
+     - VB = Vgs6 + I0 (R1 + R2) + Vgs5 reaches 1.575 V at ss, -20 C, 1.62 V
+       with low resistors, which leaves 45 mV for a PMOS source that needs
+       about 137 mV.
+     - binding
+     - VB is regulated: a loop compares a copy of the replica current with
+       the DAC current and drives a PMOS pass device, which may run in
+       triode, into VB and its 6 pF.
+     - rows vb_loop_stability and bias_startup at every corner; row
+       vb_regulation in place of the VB source margin; i0_supply_pct printed
+       by the branch bench; rows crossing_margin_m5 and crossing_margin_m8 at
+       ss_lv_cold_lr.
+   * - R3-5
+     - The held-state noise estimate passes the bias network's noise (about
+       15 pA/sqrt(Hz) into TAILA at 50 MHz, against 4.9 pA/sqrt(Hz) from the
+       source) straight to the IF, while the running quad chops it away.
+     - stretch
+     - The input stage's noise is taken from .noise at the two sidebands
+       (and the third-harmonic bands at one ninth of the weight), and the
+       quad's, the loads' and the followers' from held states at 50 MHz.
+     - not built yet: the noise estimate of the model, with and without the
+       bias network's noise at tt; listed in ``signoff/pending``.
