@@ -101,7 +101,7 @@ the port gain was 10.55 dB and R_in about 40 ohm, and the window then reached
 
 The tester still reads only the IF amplitude, at a calibrated source level,
 as the specification states. It refers the reading to the port with a
-characterised port factor for each code, 20 log(|V_pin|/(V_s/2)), measured
+characterised port factor for each code, ``20 log(abs(V_pin)/(V_s/2))``, measured
 once from the schematic at tt, 27 C and 1.8 V (``make port-table``). At tt
 the estimate equals the port gain within 0.001 dB. At the resistor corners
 R_in at the picked code differs from the table, and the estimate is off by
