@@ -78,10 +78,15 @@ XMPA  A    PR   VDD  VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 p
 * two thirds) sets the temperature coefficient and was tuned on the mix bench for a
 * flat gate swing at tt, -20 to 85 C.
 XMG1  A    B    VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMG2  PG   A    SG   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
+XMG2  PG   AG   SG   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
 XRG1  SG   RG1  VSS  sky130_fd_pr__res_high_po w=1.41 l=3                                             $ degeneration, lowers the loop's crossover
 XRG2  RG1  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=3
 XCA   A    VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35                                                   $ 2.5 pF dominant pole, 77 deg margin or more
+
+* XRS splits A from the gate of XMG2, so a testbench can open the loop there
+* with a series source across it. It carries no DC current and adds a pole
+* far above the loop's crossover.
+XRS   A    AG   sky130_fd_pr__res_generic_po w=1 l=1                                                   $ about 50 ohm
 XMP1  PG   PG   VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 XMP2  B    PG   VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 XMP4  TD   PG   VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74       $ drain near B, so it copies XMP2 over VDD
