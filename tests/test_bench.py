@@ -150,3 +150,52 @@ def test_headroom_needs_a_capture():
     probes = bench.core_probes(SCHEMATIC)
     with pytest.raises(RuntimeError):
         bench.with_headroom(".control\nsave v(if_p)\ntran 1p 50n\n.endc", probes)
+
+
+# ----------------------------------------------------------------------------
+# quad gate swing from the mix capture
+# ----------------------------------------------------------------------------
+
+MIX_VECTORS = ["if_p", "if_n", "rf", "lo_p", "lo_n", "lop_i", "lon_i"]
+
+
+def write_mix_capture(folder, differential, common=0.0, vectors=MIX_VECTORS):
+    """A mix_tran.dat in wrdata's layout with the given gate swings at the LO."""
+    import numpy as np
+
+    t = np.arange(25001) * 2e-12
+    lo = np.cos(2 * np.pi * bench.F_LO * t)
+    if_tone = 0.02 * np.sin(2 * np.pi * (bench.F_RF - bench.F_LO) * t)
+    signals = {
+        "if_p":  0.78 + if_tone + 1e-4 * lo,
+        "if_n":  0.78 - if_tone,
+        "rf":    0.72 + 0.01 * np.sin(2 * np.pi * bench.F_RF * t),
+        "lo_p":  1.2 + 0.15 * lo,
+        "lo_n":  1.2 - 0.15 * lo,
+        "lop_i": 1.8 + (differential / 2 + common) * lo,
+        "lon_i": 1.8 - (differential / 2 - common) * lo,
+    }
+    columns = []
+    for name in vectors:
+        columns += [t, signals[name]]
+    np.savetxt(folder / "mix_tran.dat", np.column_stack(columns), fmt="%.9e")
+
+
+def test_gate_swing_known_answer(tmp_path):
+    # 0.4142 V differential with 60 mV of common-mode LO on both gates: a
+    # single gate would read half, and a sum of the gates 120 mV
+    write_mix_capture(tmp_path, 0.4142, common=0.06)
+    figures = bench.mix_figures(tmp_path)
+    assert figures["lo_swing_mv"] == pytest.approx(414.2, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.04 / 0.01), abs=0.01)
+
+
+def test_gate_swing_in_common_mode_reads_nothing(tmp_path):
+    write_mix_capture(tmp_path, 0.0, common=0.2)
+    assert bench.mix_figures(tmp_path)["lo_swing_mv"] < 0.5
+
+
+def test_gate_swing_needs_the_gate_columns(tmp_path):
+    write_mix_capture(tmp_path, 0.4142, vectors=MIX_VECTORS[:5])
+    with pytest.raises(ValueError):
+        bench.mix_figures(tmp_path)
