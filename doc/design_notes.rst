@@ -456,9 +456,8 @@ in which they were found, each with its cause and fix.
   2.5 pF. An AC loop-gain run with the loop broken at the gate of XMG2 gives
   36.6 to 38.8 dB at DC, with NB_LO from an ideal 50 uA source, a phase margin of 77 to 80 degrees and a gain margin
   of 24 to 27 dB at tt, ss_hot, ss_cold, ff_cold, ss_lv_cold_lr, ff_lv_hot_lr
-  and ff_hv_hot_hr. That run and a supply ramp from 0 V, which brings B to
-  its operating point at tt, ss_lv_cold_lr and ff_hv_hot_hr, were design
-  decks outside the repository.
+  and ff_hv_hot_hr. The lo_loop and lo_startup benches below now show the
+  loop's stability and start-up on the whole macro.
 * Tail copy over supply. With a diode-connected XMTD at 0.73 V against a tail
   at 0.26 to 0.47 V, the tail current rose 5.6 % from 1.62 to 1.98 V. XMPR, a
   scaled pair device with its gate at a 2/3 VDD replica, now holds XMTD at
@@ -496,3 +495,82 @@ from 34.5 to 69.7 mV, mostly from the held swing and the lower peak. The
 LO-to-IF isolation at tt without mismatch is 45.6 dB against 46.0 dB with the
 first landing's buffer in the same run, so the edge change neither helped nor
 harmed it.
+
+The reference loop is opened at the gate of XMG2, where XRS (about 50 ohm of
+res_generic_po) separates node A from the gate net AG. The lo_loop bench
+places a series source across XRS and a shunt current source on AG, and
+combines the two AC runs by Middlebrook's double injection, so the loop keeps
+its closed-loop operating point and its loading on both sides. The bench
+prints no margin when the loop gain at 1 kHz is not near 0 deg or when no
+unity-gain crossing is found. A design deck that broke the loop with 1 MH and
+1 F at the same gate gave 78.3 deg at tt against 78.4 deg from the bench.
+
+The lo_startup bench ramps VDD, IREF and the trim pins from 0 V, once in 5 us
+and once in 100 ns, with the LO and RF sources at rest. Its figure is the
+current of XMP2 into node B, the loop's own output, 3 us after the ramp ends,
+against the same current in a run that starts at the full supply. The worse
+of the two ramps is printed. The loop starts when VDD passes about 1.1 V (tt).
+
+The figures below were printed by ``signoff sim signoff/anamix.toml lo_loop``
+and ``signoff sim signoff/anamix.toml lo_startup`` with ``--samples 0`` at code
+5, with the core extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at 1 kHz (dB)
+     - Unity gain (MHz)
+     - Phase margin (deg)
+     - Gain margin (dB)
+     - Start-up error (%)
+     - Reference current (uA)
+   * - tt
+     - 38.3
+     - 27.2
+     - 78.4
+     - 25.9
+     - 0
+     - 111.0
+   * - ss_hot
+     - 37.2
+     - 20.3
+     - 79.8
+     - 27.2
+     - 0
+     - 103.3
+   * - ss_cold
+     - 37.9
+     - 23.1
+     - 78.8
+     - 26.2
+     - 0
+     - 95.8
+   * - ff_cold
+     - 38.8
+     - 35.6
+     - 77.5
+     - 24.7
+     - 0
+     - 122.0
+
+The swing at the fast corner was measured again on the schematic with
+``signoff sim signoff/crossings.toml mix`` at the fast crossings and
+``signoff sim signoff/anamix.toml mix --schematic`` at ff_cold. It spans
+394.7 mV (ff_lv_hot_lr) to 422.8 mV (ff_cold), or 3.4 % about its mean
+against the 3 % target, and rises 4.3 % from ff_lv_hot_hr to ff_hv_hot_hr.
+A DC sweep at ff, 85 C and high resistors shows the XMG1 current rising
+10.4 % from 1.62 to 1.98 V. Of this, 4.6 % is the NB_LO current of trim_bias
+itself and 4.9 % is the copy in XMR0, whose drain follows the cascode gate on
+VCMR.
+
+A cascode gate from its own bias branch was tried. An NB_LO copy and a PMOS
+mirror fed a replica of XMRC over 5 units of the reference resistor, which held
+the drain of XMR0 near 0.25 V. The rise of the XMG1 current fell to 6.7 %, but
+the swing's rise from ff_lv_hot_hr to ff_hv_hot_hr fell only to 3.5 %, because
+the NB_LO share remains and the pair adds about 1 % of its own. The fast
+corner then spanned 390.4 to 414.6 mV (3.0 %), the swing at tt fell from 399.4
+to 395.1 mV (mix, tt, extracted core), and the quad margin at the picked code
+in ``signoff sim signoff/crossings.toml trim`` moved from 73.5 to 76.0 mV at
+ff_hv_hot_hr and from 77.1 to 66.8 mV at ff_hv_hot_lr, where the picked code
+rose from 6 to 7. The branch cost 12 devices and about 90 uA and was not kept.
