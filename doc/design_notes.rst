@@ -509,7 +509,8 @@ The lo_startup bench ramps VDD, IREF and the trim pins from 0 V, once in 5 us
 and once in 100 ns, with the LO and RF sources at rest. Its figure is the
 current of XMP2 into node B, the loop's own output, 3 us after the ramp ends,
 against the same current in a run that starts at the full supply. The worse
-of the two ramps is printed. The loop starts when VDD passes about 1.1 V (tt).
+of the two ramps is printed. On the slow ramp at tt, B reaches its operating
+point while VDD rises from 1.08 to 1.44 V.
 
 The figures below were printed by ``signoff sim signoff/anamix.toml lo_loop``
 and ``signoff sim signoff/anamix.toml lo_startup`` with ``--samples 0`` at code
@@ -569,7 +570,7 @@ mirror fed a replica of XMRC over 5 units of the reference resistor, which held
 the drain of XMR0 near 0.25 V. The rise of the XMG1 current fell to 6.7 %, but
 the swing's rise from ff_lv_hot_hr to ff_hv_hot_hr fell only to 3.5 %, because
 the NB_LO share remains and the pair adds about 1 % of its own. The fast
-corner then spanned 390.4 to 414.6 mV (3.0 %), the swing at tt fell from 399.4
+corner then spanned 390.4 to 414.6 mV (3.01 %, still above 3 %), the swing at tt fell from 399.4
 to 395.1 mV (mix, tt, extracted core), and the quad margin at the picked code
 in ``signoff sim signoff/crossings.toml trim`` moved from 73.5 to 76.0 mV at
 ff_hv_hot_hr and from 77.1 to 66.8 mV at ff_hv_hot_lr, where the picked code
