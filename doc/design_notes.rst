@@ -433,10 +433,10 @@ spans 3.4 % about its mean, mostly from supply (ff_lv_hot_hr against
 ff_hv_hot_hr). It comes from the XMG1 current, which follows VDD through
 NB_LO and through the cascode gate of XMR0 on the common-mode replica.
 
-The quad margin above is at code 5. The trim bench at ff_hv_hot_hr
-(``signoff sim signoff/crossings.toml trim``, schematic) picks code 7 and
-gives 32.1 mV there, so the crossing_margin_quad row is still missed at the
-picked code, where I0 R_L is larger.
+The quad margin above is at code 5. With the trim_bias of the current tree,
+the trim bench (``signoff sim signoff/crossings.toml trim``, schematic) picks
+code 5 at ff_hv_hot_hr and gives 73.5 mV, and picks code 6 at ff_hv_hot_lr
+and gives 77.1 mV, so the crossing_margin_quad row is met at both.
 
 The failures met while the buffer was designed are listed below in the order
 in which they were found, each with its cause and fix.
