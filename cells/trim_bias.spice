@@ -1,5 +1,5 @@
 * ============================================================================
-* trim_bias.spice: trim DAC and bias replicas for the mixer
+* trim_bias.spice: trim DAC, regulated VB and bias replicas
 * ============================================================================
 
 .subckt trim_bias IREF TRIM0 TRIM1 TRIM2 TRIM3 VB VC NB_LO NB_IF VDD VSS
@@ -8,60 +8,100 @@
 * reference
 * ----------------------------------------------------------------------------
 
-* 16 fingers of 1 um, the DAC unit pitch
-XMREF  IREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16 nf=16 ad=2.32 as=2.61 pd=4.64 ps=7.22
-XMNP   PREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16 nf=16 ad=2.32 as=2.61 pd=4.64 ps=7.22
-XMPR   PREF  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
+* 16 fingers of 1 um
+XMREF  IREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=4.64  ps=7.22
+XMNP   PREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=4.64  ps=7.22
+XMPR   PREF  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
 
 * ----------------------------------------------------------------------------
 * fixed tail references
 * ----------------------------------------------------------------------------
 
-XMPL   NB_LO PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
-XMNL   NB_LO NB_LO VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMPI   NB_IF PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
-XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMPL   NB_LO PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMNL   NB_LO NB_LO VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=1  ad=2.32  as=2.32  pd=16.6  ps=16.6
+XMPI   NB_IF PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=1  ad=2.32  as=2.32  pd=16.6  ps=16.6
+
+* ----------------------------------------------------------------------------
+* cascode biases
+* ----------------------------------------------------------------------------
+
+* NCAS holds the DAC drains and XMN2 at about 0.2 V. PCAS sits a fixed drop
+* below VDD, so the PMOS cascodes keep XMPA and XMTP at a constant drain
+* voltage over supply.
+XMPQ   NCAS  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=10  nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+XMCA   NCAS  NCAS  VSS   VSS  sky130_fd_pr__nfet_01v8 l=4   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long, Vgs 0.2 V above XMDC
+XMNQ   PCAS  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 6.25 uA
+XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=4   nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ----------------------------------------------------------------------------
+* temperature law
+* ----------------------------------------------------------------------------
+
+* The Widlar current (Vgs difference of XMA and XMW, both in weak inversion,
+* across XRW) rises with UT/R. XMS takes a fixed IREF copy off it at WD, so
+* I_T in XMWP has a steeper relative slope and resistor-corner dependence
+* than the Widlar itself. XRW sets I_T and XMS sets the slope.
+* PREF moves with the supply (XMNP has no cascode), so this law has its own
+* cascoded IREF copy and PMOS reference PT.
+XMN2   N2    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8   nf=8  ad=1.16  as=1.45  pd=2.32  ps=4.9    $ 25 uA
+XMN2C  PT    NCAS  N2    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=16  nf=4  ad=2.32  as=3.48  pd=1.16  ps=13.74
+XMPT   PT    PT    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMPA   NAC   PT    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74  $ 25 uA
+XMPAC  NA    PCAS  NAC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMA    NA    NA    VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9
+XMW    WDC   NA    SW    SW   sky130_fd_pr__nfet_01v8 l=1   w=256 nf=64 ad=37.12 as=38.28 pd=18.56 ps=27.14  $ 8x XMA, body on source
+XMWC   WD    NCAS  WDC   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=32  nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9
+XRW    SW    VSS   VSS  sky130_fd_pr__res_high_po w=1 l=8
+XMS    WD    PT    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=36  nf=4  ad=5.22  as=7.83  pd=1.16  ps=19.74  $ 21 uA
+XMWP   WD    WD    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMTP   NTC   WD    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMTPC  NT    PCAS  NTC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=18  nf=9  ad=2.61  as=2.61  pd=5.22  ps=5.22   $ 9 DAC units
 
 * ----------------------------------------------------------------------------
 * trim DAC
 * ----------------------------------------------------------------------------
 
-* one 1 um finger (3.1 uA) per LSB, about 56 uA of I0
-XM0    D0    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0    SUM   TRIM0 D0    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1    D1    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
-XS1    SUM   TRIM1 D1    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-XM2    D2    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=4 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
-XS2    SUM   TRIM2 D2    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
-XM3    D3    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8 nf=8 ad=1.16 as=1.45 pd=2.32 ps=4.9
-XS3    SUM   TRIM3 D3    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
+* base of 18 units plus a binary 1, 2, 4, 8; a unit is one 2/2 um finger
+XMB    DS    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=36  nf=18 ad=5.22  as=5.8   pd=5.22  ps=9.8
+XM0    D0    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XS0    DS    TRIM0 D0    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM1    D1    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=4   nf=2  ad=0.58  as=1.16  pd=0.58  ps=5.16
+XS1    DS    TRIM1 D1    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=4  nf=2  ad=0.58  as=1.16  pd=0.58  ps=5.16
+XM2    D2    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=8   nf=4  ad=1.16  as=1.74  pd=1.16  ps=5.74
+XS2    DS    TRIM2 D2    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=8  nf=4  ad=1.16  as=1.74  pd=1.16  ps=5.74
+XM3    D3    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=16  nf=8  ad=2.32  as=2.9   pd=2.32  ps=6.9
+XS3    DS    TRIM3 D3    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8  ad=2.32  as=2.9   pd=2.32  ps=6.9
+
+XMDC   X     NCAS  DS    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16
 
 * ----------------------------------------------------------------------------
-* temperature branch
+* VB regulation loop
 * ----------------------------------------------------------------------------
 
-* The rising current is a Widlar: the Vgs difference of XMA (moderate
-* inversion, 100 uA) and XMW (weak inversion) across XRW, so Vth cancels and
-* the current rises with UT/R. XMPS takes a fixed IREF copy off it, which
-* steepens the slope to about +0.24 %/K of I0 at code 5. XRW sets the slope
-* and I0 together; XMPS sets the slope.
-XMPA   NA    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=16 ad=23.2 as=24.65 pd=4.64 ps=29.28
-XMA    NA    NA    VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-* own p-well with the body on the source, so body effect leaves the Vgs difference alone
-XMW    SUM   NA    SW    SW   sky130_fd_pr__nfet_01v8 l=1   w=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
-XRW    SW    VSS   VSS  sky130_fd_pr__res_high_po w=1 l=3.0
-* 10 x 6.25 uA subtracted
-XMPS   SUM   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=100 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48
+* XM7S copies the replica's XM6R under a cascode at VC, as M7 copies M6 in
+* the core. XMPS mirrors that copy, and XMPX returns half of it to X, which
+* settles where it equals the DAC current.
+XM7S   D7S   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ 1/3 of XM6R
+XM8S   T8S   VC    D7S   D7S  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ equal to XM8R
+XMQS   PS    VDD   T8S   T8S  sky130_fd_pr__nfet_01v8 l=0.15 w=3  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ equal to XMQC
+XMPS   PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPX   Y     PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=10  nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16
+* Its gate at PG puts Y a PMOS Vsg above PG, about where the follower puts
+* PS, so XMPS and XMPX see the same drain voltage at every X.
+XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
 
-* ----------------------------------------------------------------------------
-* output mirror
-* ----------------------------------------------------------------------------
+* The follower lifts PS a Vgs above the mirror gate. A plain PMOS diode
+* would leave PS near 0.5 V at 1.62 V and -20 C, below what XM8S needs.
+XMLS   VDD   PS    PG    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=3   nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
+XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8   nf=8  ad=1.16  as=1.45  pd=2.32  ps=4.9    $ 25 uA
 
-XMP0   SUM   SUM   VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=16 ad=23.2 as=26.1 pd=4.64 ps=25.22
-* 36:16 mirror into the 1/8 replica, so I0 is about 18 I_SUM; wide for
-* headroom at 1.62 V
-XMPB   VB    SUM   VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=360 nf=36 ad=52.2 as=55.1 pd=10.44 ps=31.02
-XMPC   VC    SUM   VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=360 nf=36 ad=52.2 as=55.1 pd=10.44 ps=31.02
+* The pass device may run in triode at 1.62 V and -20 C; it stays near weak
+* inversion there, so its gm holds up. XCX sets the dominant pole at X and is
+* tied to VDD, so that X follows supply steps.
+XMPB   VB    X     VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=40 ad=58    as=60.9  pd=11.6  ps=32.18
+XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ----------------------------------------------------------------------------
 * VB replica
@@ -70,8 +110,8 @@ XMPC   VC    SUM   VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=360 nf=36 ad=52.2 
 * 1/8 of XM5, XM6, with eight R1 copies in series per resistor
 * XMQR copies the on quad device, gate at VDD, so the drain of XM5R follows VDD
 * as the tail does and DIBL in M5 no longer moves I0 against the replica
-XMQR   VB    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=1.74 pd=0.58 ps=8.87
-XM5R   TR    VB    S5R   S5R  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+XMQR   VB    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=8  nf=2  ad=1.16  as=1.74  pd=0.58  ps=8.87
+XM5R   TR    VB    S5R   S5R  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32
 XR1R0 S5R R1R1 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR1R1 R1R1 R1R2 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR1R2 R1R2 R1R3 sky130_fd_pr__res_generic_po w=4 l=2.4
@@ -88,15 +128,20 @@ XR2R4 R2R4 R2R5 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR2R5 R2R5 R2R6 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR2R6 R2R6 R2R7 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR2R7 R2R7 G6R sky130_fd_pr__res_generic_po w=4 l=2.4
-XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32
 
 * ----------------------------------------------------------------------------
 * VC replica
 * ----------------------------------------------------------------------------
 
-* w 24 rather than 30 (1/8 of M8) lifts VC a little, so that I7 matches I5
-* (-0.7 % at code 5, tt)
-XM8R   VC    VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=6.96 ps=9.28
-XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+* One third of the VB replica current, the same stack as the sense path.
+* XMQC puts the drain of XM8R a quad Vgs below VDD, as TAILB holds the drain
+* of M8, so the replica copies the DIBL of M8. XMPK keeps VC alive at
+* power-up, while XM8S and XMPS are still off.
+XMPC   VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74  $ equal to XMPS
+XMPK   VC    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.6 uA start-up
+XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=3  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ quad density
+XM8R   T8R   VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M8 density
+XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M6 density
 
 .ends trim_bias
