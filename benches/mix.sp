@@ -35,8 +35,8 @@ save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) i(vdd)
 + @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vds]
 + @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds]
-+ @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias.xmdc.msky130_fd_pr__nfet_01v8[id]
 tran 1p 50n 0 4p
 
 * capture and settling check: two IF periods after 10 ns
@@ -53,12 +53,10 @@ let m5 = @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xin
 let m8 = @m.xdut.xcore.xin.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xin.xm8.msky130_fd_pr__nfet_01v8[vdsat]
 let mq1 = @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let mq4 = @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let mvb = abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran margin_m5 min m5 from=10n to=50n
 meas tran margin_m8 min m8 from=10n to=50n
 meas tran mq1_min min mq1 from=10n to=50n
 meas tran mq4_min min mq4 from=10n to=50n
-meas tran margin_vb min mvb from=10n to=50n
 let margin_quad = mq1_min
 if mq4_min < mq1_min
   let margin_quad = mq4_min
@@ -66,11 +64,15 @@ end
 let margin_m5_mv = 1000*margin_m5
 let margin_m8_mv = 1000*margin_m8
 let margin_quad_mv = 1000*margin_quad
-let margin_vb_source_mv = 1000*margin_vb
 echo "margin_m5_mv = $&margin_m5_mv"
 echo "margin_m8_mv = $&margin_m8_mv"
 echo "margin_quad_mv = $&margin_quad_mv"
-echo "margin_vb_source_mv = $&margin_vb_source_mv"
+
+* VB regulation, replica current against six times the DAC current
+meas tran i_replica avg @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8[id] from=10n to=50n
+meas tran i_dac avg @m.xdut.xbias.xmdc.msky130_fd_pr__nfet_01v8[id] from=10n to=50n
+let vb_regulation_error_pct = 100*(i_replica/(6*i_dac) - 1)
+echo "vb_regulation_error_pct = $&vb_regulation_error_pct"
 
 * supply current at the highest code
 alterparam code = 15

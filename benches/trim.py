@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anamix.bench import Testbench, figures, mix_figures, print_trim, trim_at_test  # noqa: E402
 
-MARGINS = ["margin_m5_mv", "margin_m8_mv", "margin_quad_mv", "margin_vb_source_mv", "branch_error_pct"]
+MARGINS = ["margin_m5_mv", "margin_m8_mv", "margin_quad_mv", "vb_regulation_error_pct", "branch_error_pct"]
 
 
 def main():

@@ -57,7 +57,7 @@ XMS    WD    PT    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=36  nf=4  ad=5.22 
 XMWP   WD    WD    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
 XMTP   NTC   WD    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
 XMTPC  NT    PCAS  NTC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
-XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=18  nf=9  ad=2.61  as=2.61  pd=5.22  ps=5.22   $ 9 DAC units
+XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=18  nf=9  ad=2.9   as=2.9   pd=4.9   ps=4.9    $ 9 DAC units
 
 * ----------------------------------------------------------------------------
 * trim DAC
@@ -100,7 +100,9 @@ XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8   nf=8  ad=1.16 
 * The pass device may run in triode at 1.62 V and -20 C; it stays near weak
 * inversion there, so its gm holds up. XCX sets the dominant pole at X and is
 * tied to VDD, so that X follows supply steps.
-XMPB   VB    X     VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=40 ad=58    as=60.9  pd=11.6  ps=32.18
+* XRG is where the vb_loop testbench opens the loop for its two injections.
+XRG    X     XG    sky130_fd_pr__res_generic_po w=1 l=2
+XMPB   VB    XG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=40 ad=58    as=60.9  pd=11.6  ps=32.18
 XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ----------------------------------------------------------------------------
