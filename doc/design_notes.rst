@@ -209,3 +209,53 @@ M8, as before), which gives a branch error of -0.7 % and an isolation of
 45.2 dB at tt. The wider cascode lowers the gain at code 5 from 9.29 to
 8.81 dB, because D7 carries twice the capacitance behind 1/gm8, and the trim
 takes about one code more.
+
+8 Bias
+======
+
+trim_bias now builds its own temperature law from IREF. A Widlar current
+(XMA and XMW in weak inversion across the res_high_po XRW) less a fixed IREF
+copy (XMS) flows in XMWP and XMT, and both the DAC base (18 units) and the
+binary fingers (1, 2, 4, 8 units) mirror XMT, so the relative slope of I0 does
+not depend on the code. VB is regulated: XM7S copies the replica's XM6R under
+a cascode at VC, the copy returns to X through the XMPS mirror against the DAC
+current, and X drives the PMOS pass device XMPB. The failures met on the way
+are listed below, with the runs that found them (operating points on the
+schematic at 27 C and 1.8 V unless stated).
+
+* A Widlar referenced to the IREF diode XMREF gave only +0.14 %/K, because
+  XMREF runs in moderate inversion and its Vgs difference to XMW is far from
+  PTAT. XMA is now a separate weak-inversion diode at 25 uA, and XMS takes
+  21 uA off the Widlar current. I_T rises by +0.43 %/K and I0 at code 5 by
+  +0.40 %/K at tt.
+* Every PMOS copy of PREF moved 4 to 5 % over 1.62 to 1.98 V, because XMNP
+  has no cascode and PREF follows the supply. The law now has its own
+  cascoded IREF copy (XMN2, XMN2C) into the PMOS reference PT, and XMPA,
+  XMTP and XMW are cascoded (PCAS, NCAS). I_T moves 0.6 % over supply.
+* The sense mirror's diode node sat about 1.1 V below VDD, which put XM8S in
+  triode and the sense copy 10 % off. The NMOS follower XMLS now lifts PS a
+  Vgs above the mirror gate PG, and the cascode XMPY holds the drain of XMPX
+  near the level of PS, so the regulation error at tt fell to 1.8 %
+  (mix bench, tt).
+* The VC replica and the sense cascode XM8S each sit under a copy of the on
+  quad device (XMQC, XMQS), so the drain of XM8R follows VDD as TAILB does.
+  The branch error at tt is +0.61 % (mix bench, tt).
+
+The loop has 68 to 70 dB of DC gain and 59 to 64 degrees of phase margin at
+codes 0 and 15 at tt and ff_cold (vb_loop bench). The bench opens the loop at
+XRG, between X and the pass gate, with a current across XRG (a series voltage)
+and a shunt current into XG, and combines the two by Middlebrook's double
+injection. The start-up bench ramps VDD and IREF from 0 V in 1 us and finds
+I0 equal to its settled value at tt.
+
+The open cases are listed below. They are listed in signoff/pending.
+
+* At ss_hot and ss_cold, code 15 asks for more current than the core can
+  carry at 1.62 V. VB reaches VDD, the loop saturates and has no unity-gain
+  crossing, so vb_loop_stability has no figure there (code 0 gives 66
+  degrees at ss_hot).
+* The resistor-corner dependence of I_T is amplified by XMS together with
+  the slope. At the low-resistor crossings the upper codes ask for more
+  current than the core can carry, and the gain falls from code 0 to 15
+  (trim_range at ss_low, 8.78 to 7.50 dB). The law needs a steeper Widlar
+  (a larger PTAT share) and less subtraction.
