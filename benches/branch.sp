@@ -47,9 +47,25 @@ echo "vb_v = $&vb_v"
 echo "vc_v = $&vc_v"
 echo "replica_ua = $&replica_ua"
 echo "margin_m5_dc_mv = $&margin_m5_mv"
-let sum_ua = -1e6*@m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8[id]
-let vb_source_dc_mv = 1000*(abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "sum_ua = $&sum_ua"
-echo "vb_source_dc_mv = $&vb_source_dc_mv"
+let dac_ua = 1e6*@m.xdut.xbias.xmdc.msky130_fd_pr__nfet_01v8[id]
+let reference_ua = 1e6*@m.xdut.xbias.xmt.msky130_fd_pr__nfet_01v8[id]
+let vb_regulation_error_pct = 100*(@m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8[id]/(6e-6*dac_ua) - 1)
+echo "dac_ua = $&dac_ua"
+echo "reference_ua = $&reference_ua"
+echo "vb_regulation_dc_pct = $&vb_regulation_error_pct"
+
+* supply dependence of I0 at 27 C, whatever the corner's own supply and temperature
+option temp = 27
+alterparam vdd = 1.62
+reset
+op
+let i0_low = @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id]
+set i0_low = $&i0_low
+alterparam vdd = 1.98
+reset
+op
+let i0_high = @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id]
+let i0_supply_pct = 100*(i0_high/$i0_low - 1)
+echo "i0_supply_pct = $&i0_supply_pct"
 .endc
 .end

@@ -28,6 +28,7 @@ INI  0 xdut.xbias.xg dc 0 ac 0
 * runs
 * ----------------------------------------------------------------------------
 .control
+set failed = 0
 foreach trimcode 0 15
   alterparam code = $trimcode
   reset
@@ -59,14 +60,28 @@ foreach trimcode 0 15
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let mag = abs(loop)
   let phase = 180*cph(loop)/pi
+
+  * A failed meas keeps the value of the code before, so each result starts
+  * from a sentinel and is checked before it is printed.
+  let f_unity = -1
+  let phase_unity = 1000
   meas ac f_unity when mag=1 fall=1
   meas ac phase_unity find phase when mag=1 fall=1
-  let phase_margin_deg = 180 + phase_unity
-  let dc_gain_db = 20*log10(mag[0])
   echo "code = $trimcode"
-  echo "dc_gain_db = $&dc_gain_db"
-  echo "f_unity_hz = $&f_unity"
-  echo "phase_margin_deg = $&phase_margin_deg"
+  if f_unity < 0 | phase_unity > 360
+    echo "Error: the loop at code $trimcode has no unity-gain crossing"
+    set failed = 1
+  else
+    let phase_margin_deg = 180 + phase_unity
+    let dc_gain_db = 20*log10(mag[0])
+    echo "dc_gain_db = $&dc_gain_db"
+    echo "f_unity_hz = $&f_unity"
+    echo "phase_margin_deg = $&phase_margin_deg"
+  end
+end
+
+if $failed = 1
+  quit 1
 end
 .endc
 .end

@@ -26,45 +26,52 @@ XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=1  ad=2.32 
 * cascode biases
 * ----------------------------------------------------------------------------
 
-* NCAS holds the DAC drains and XMN2 at about 0.2 V. PCAS sits a fixed drop
-* below VDD, so the PMOS cascodes keep XMPA and XMTP at a constant drain
-* voltage over supply.
+* NCAS holds the DAC drains at about 0.2 V. PCAS sits a fixed drop below VDD,
+* so the PMOS cascodes keep the reference mirror at a constant drain voltage
+* over supply.
 XMPQ   NCAS  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=10  nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
 XMCA   NCAS  NCAS  VSS   VSS  sky130_fd_pr__nfet_01v8 l=4   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long, Vgs 0.2 V above XMDC
 XMNQ   PCAS  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 6.25 uA
 XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=4   nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
-* temperature law
+* constant-gm reference
 * ----------------------------------------------------------------------------
 
-* The Widlar current (Vgs difference of XMA and XMW, both in weak inversion,
-* across XRW) rises with UT/R. XMS takes a fixed IREF copy off it at WD, so
-* I_T in XMWP has a steeper relative slope and resistor-corner dependence
-* than the Widlar itself. XRW sets I_T and XMS sets the slope.
-* PREF moves with the supply (XMNP has no cascode), so this law has its own
-* cascoded IREF copy and PMOS reference PT.
-XMN2   N2    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8   nf=8  ad=1.16  as=1.45  pd=2.32  ps=4.9    $ 25 uA
-XMN2C  PT    NCAS  N2    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=16  nf=4  ad=2.32  as=3.48  pd=1.16  ps=13.74
-XMPT   PT    PT    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
-XMPA   NAC   PT    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74  $ 25 uA
-XMPAC  NA    PCAS  NAC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
-XMA    NA    NA    VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9
-XMW    WDC   NA    SW    SW   sky130_fd_pr__nfet_01v8 l=1   w=256 nf=64 ad=37.12 as=38.28 pd=18.56 ps=27.14  $ 8x XMA, body on source
-XMWC   WD    NCAS  WDC   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=32  nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9
-XRW    SW    VSS   VSS  sky130_fd_pr__res_high_po w=1 l=8
-XMS    WD    PT    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=36  nf=4  ad=5.22  as=7.83  pd=1.16  ps=19.74  $ 21 uA
-XMWP   WD    WD    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
-XMTP   NTC   WD    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+* XMR1 and XMR2 run near the current density of M5 and M6, so gm of M5
+* follows 1/XRR, a res_high_po like R_L, over temperature and resistor corner.
+XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=4     nf=2  ad=0.58  as=1.16  pd=0.58  ps=5.16
+XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.15 w=16  nf=8  ad=2.32  as=2.9   pd=2.32  ps=6.9    $ 4x XMR1, body on source
+XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=1 l=13.4                                                  $ sets I0, about 16 uA
+XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=32  nf=4  ad=4.64  as=6.96  pd=1.16  ps=17.74  $ long, little DIBL
+
+* The start-up current flows through XMCR into XMR1, so the reference can never
+* rest at zero current, and it also sets the gate of the cascode XMR2C.
+XMSU   NCR   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.6 uA
+XMCR   NCR   NCR   NR    VSS  sky130_fd_pr__nfet_01v8 l=1    w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* cascoded PMOS mirror, equal branch currents over supply
+XMRPA  NAC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMRPAC NR    PCAS  NAC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMRPB  NBC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMRPBC NB    PCAS  NBC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+
+* The follower closes the PMOS diode a Vgs above its gate, which leaves room
+* for the cascode XMR2C at 1.62 V.
+XMRF   VDD   NB    PR    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=3   nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
+XMRFN  PR    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 6.25 uA
+
+* copy into the DAC reference
+XMTP   NTC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
 XMTPC  NT    PCAS  NTC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
-XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=18  nf=9  ad=2.9   as=2.9   pd=4.9   ps=4.9    $ 9 DAC units
+XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=60  nf=30 ad=8.7   as=9.28  pd=8.7   ps=13.28  $ 30 DAC units
 
 * ----------------------------------------------------------------------------
 * trim DAC
 * ----------------------------------------------------------------------------
 
-* base of 18 units plus a binary 1, 2, 4, 8; a unit is one 2/2 um finger
-XMB    DS    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=36  nf=18 ad=5.22  as=5.8   pd=5.22  ps=9.8
+* base of 30 units plus a binary 1, 2, 4, 8; a unit is one 2/2 um finger
+XMB    DS    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=60  nf=30 ad=8.7   as=9.28  pd=8.7   ps=13.28
 XM0    D0    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XS0    DS    TRIM0 D0    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XM1    D1    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=4   nf=2  ad=0.58  as=1.16  pd=0.58  ps=5.16
@@ -86,10 +93,10 @@ XMDC   X     NCAS  DS    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=2  ad=1.16 
 XM7S   D7S   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ 1/3 of XM6R
 XM8S   T8S   VC    D7S   D7S  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ equal to XM8R
 XMQS   PS    VDD   T8S   T8S  sky130_fd_pr__nfet_01v8 l=0.15 w=3  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ equal to XMQC
-XMPS   PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPX   Y     PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=10  nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16
-* Its gate at PG puts Y a PMOS Vsg above PG, about where the follower puts
-* PS, so XMPS and XMPX see the same drain voltage at every X.
+XMPS   PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=160 nf=16 ad=23.2  as=26.1  pd=4.64  ps=25.22  $ long, low output conductance
+XMPX   Y     PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+* Its gate at PG puts Y a PMOS Vsg above PG, near PS at tt. The two drains
+* still differ by up to 0.15 V over the corners, so XMPS and XMPX are long.
 XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
 
 * The follower lifts PS a Vgs above the mirror gate. A plain PMOS diode
@@ -140,7 +147,7 @@ XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35 
 * XMQC puts the drain of XM8R a quad Vgs below VDD, as TAILB holds the drain
 * of M8, so the replica copies the DIBL of M8. XMPK keeps VC alive at
 * power-up, while XM8S and XMPS are still off.
-XMPC   VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74  $ equal to XMPS
+XMPC   VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=160 nf=16 ad=23.2  as=26.1  pd=4.64  ps=25.22  $ equal to XMPS
 XMPK   VC    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.6 uA start-up
 XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=3  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ quad density
 XM8R   T8R   VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M8 density
