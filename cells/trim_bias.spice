@@ -40,9 +40,9 @@ XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=4   nf=1  ad=1.16 
 
 * XMR1 and XMR2 run near the current density of M5 and M6, so gm of M5
 * follows 1/XRR, a res_high_po like R_L, over temperature and resistor corner.
-XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=4     nf=2  ad=0.58  as=1.16  pd=0.58  ps=5.16
-XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.15 w=16  nf=8  ad=2.32  as=2.9   pd=2.32  ps=6.9    $ 4x XMR1, body on source
-XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=1 l=13.4                                                  $ sets I0, about 16 uA
+XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16
+XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.15 w=32  nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9   $ 4x XMR1, body on source
+XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=1 l=12.6                                                  $ sets I0, about 16 uA
 XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=32  nf=4  ad=4.64  as=6.96  pd=1.16  ps=17.74  $ long, little DIBL
 
 * The start-up current flows through XMCR into XMR1, so the reference can never
@@ -51,27 +51,29 @@ XMSU   NCR   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29 
 XMCR   NCR   NCR   NR    VSS  sky130_fd_pr__nfet_01v8 l=1    w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * cascoded PMOS mirror, equal branch currents over supply
-XMRPA  NAC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMRPA  NAC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMRPAC NR    PCAS  NAC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
-XMRPB  NBC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMRPB  NBC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMRPBC NB    PCAS  NBC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
 
 * The follower closes the PMOS diode a Vgs above its gate, which leaves room
-* for the cascode XMR2C at 1.62 V.
-XMRF   VDD   NB    PR    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=3   nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XMRFN  PR    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 6.25 uA
+* for the cascode XMR2C at 1.62 V. The diode node NB has a high impedance, so
+* XCNB makes it the dominant pole of that local loop, well below the pole at PR.
+XMRF   VDD   NB    PR    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=6   nf=2  ad=0.87  as=1.74  pd=0.58  ps=7.74
+XMRFN  PR    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8   nf=8  ad=1.16  as=1.45  pd=2.32  ps=4.9    $ 25 uA
+XCNB   NB    VSS   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * copy into the DAC reference
-XMTP   NTC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMTP   NTC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMTPC  NT    PCAS  NTC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
-XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=60  nf=30 ad=8.7   as=9.28  pd=8.7   ps=13.28  $ 30 DAC units
+XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=42  nf=21 ad=6.38  as=6.38  pd=10.38 ps=10.38  $ 21 DAC units
 
 * ----------------------------------------------------------------------------
 * trim DAC
 * ----------------------------------------------------------------------------
 
-* base of 30 units plus a binary 1, 2, 4, 8; a unit is one 2/2 um finger
-XMB    DS    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=60  nf=30 ad=8.7   as=9.28  pd=8.7   ps=13.28
+* base of 21 units plus a binary 1, 2, 4, 8; a unit is one 2/2 um finger
+XMB    DS    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=42  nf=21 ad=6.38  as=6.38  pd=10.38 ps=10.38
 XM0    D0    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XS0    DS    TRIM0 D0    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XM1    D1    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=4   nf=2  ad=0.58  as=1.16  pd=0.58  ps=5.16
@@ -88,21 +90,31 @@ XMDC   X     NCAS  DS    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=2  ad=1.16 
 * ----------------------------------------------------------------------------
 
 * XM7S copies the replica's XM6R under a cascode at VC, as M7 copies M6 in
-* the core. XMPS mirrors that copy, and XMPX returns half of it to X, which
-* settles where it equals the DAC current.
-XM7S   D7S   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ 1/3 of XM6R
-XM8S   T8S   VC    D7S   D7S  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ equal to XM8R
-XMQS   PS    VDD   T8S   T8S  sky130_fd_pr__nfet_01v8 l=0.15 w=3  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ equal to XMQC
-XMPS   PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=160 nf=16 ad=23.2  as=26.1  pd=4.64  ps=25.22  $ long, low output conductance
-XMPX   Y     PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-* Its gate at PG puts Y a PMOS Vsg above PG, near PS at tt. The two drains
-* still differ by up to 0.15 V over the corners, so XMPS and XMPX are long.
-XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+* the core. XMPS mirrors that copy, and XMPX returns a sixth of it to X,
+* which settles where it equals the DAC current.
+* The sky130 models shift the current of a device with its finger count,
+* differently at each process corner, so every ratio here is made of
+* repeated instances of one geometry.
+XM7S   D7S   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32  $ equal to XM6R
+XM8S   T8S   VC    D7S   D7S  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32  $ 3x XM8R
+XMQS   PS    VDD   T8S   T8S  sky130_fd_pr__nfet_01v8 l=0.15 w=9  nf=3  ad=1.31  as=2.61  pd=0.87  ps=10.74  $ 3x XMQC
+XMPS0  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS1  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS2  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS3  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS4  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS5  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPX   Y     PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+* Its gate at PG puts Y a PMOS Vsg above PG, which the width sets near PS.
+* The two drains still differ by up to 0.1 V over the corners, so the mirror
+* is long.
+XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=240 nf=24 ad=34.8  as=36.25 pd=6.96  ps=42.82
 
 * The follower lifts PS a Vgs above the mirror gate. A plain PMOS diode
 * would leave PS near 0.5 V at 1.62 V and -20 C, below what XM8S needs.
-XMLS   VDD   PS    PG    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=3   nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8   nf=8  ad=1.16  as=1.45  pd=2.32  ps=4.9    $ 25 uA
+XMLS   VDD   PS    PG    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=1.16  ps=8.32
+XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=9.28  ps=9.86   $ 100 uA
+XCPS   PS    VSS   sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * The pass device may run in triode at 1.62 V and -20 C; it stays near weak
 * inversion there, so its gm holds up. XCX sets the dominant pole at X and is
@@ -110,7 +122,7 @@ XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8   nf=8  ad=1.16 
 * XRG is where the vb_loop testbench opens the loop for its two injections.
 XRG    X     XG    sky130_fd_pr__res_generic_po w=1 l=2
 XMPB   VB    XG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=40 ad=58    as=60.9  pd=11.6  ps=32.18
-XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ----------------------------------------------------------------------------
 * VB replica
@@ -143,11 +155,13 @@ XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35 
 * VC replica
 * ----------------------------------------------------------------------------
 
-* One third of the VB replica current, the same stack as the sense path.
+* One third of the VB replica current, in the stack of the sense path at a
+* third of its width.
 * XMQC puts the drain of XM8R a quad Vgs below VDD, as TAILB holds the drain
 * of M8, so the replica copies the DIBL of M8. XMPK keeps VC alive at
 * power-up, while XM8S and XMPS are still off.
-XMPC   VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=160 nf=16 ad=23.2  as=26.1  pd=4.64  ps=25.22  $ equal to XMPS
+XMPC0  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPC1  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPK   VC    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.6 uA start-up
 XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=3  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ quad density
 XM8R   T8R   VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M8 density
