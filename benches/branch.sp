@@ -54,17 +54,23 @@ echo "dac_ua = $&dac_ua"
 echo "reference_ua = $&reference_ua"
 echo "vb_regulation_dc_pct = $&vb_regulation_error_pct"
 
-* supply dependence of I0 at 27 C, whatever the corner's own supply and temperature
-option temp = 27
+* supply dependence of I0 at 27 C, whatever the corner's own supply and
+* temperature
+* The quad must switch for this, because the replica copies the on device of a
+* running quad, so I0 is the mean over the capture of the mix bench.
 alterparam vdd = 1.62
 reset
-op
-let i0_low = @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id]
+option temp = 27
+save @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id]
+tran 1p 32n 0 4p
+meas tran i0_low avg @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
 set i0_low = $&i0_low
 alterparam vdd = 1.98
 reset
-op
-let i0_high = @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id]
+option temp = 27
+save @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id]
+tran 1p 32n 0 4p
+meas tran i0_high avg @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
 let i0_supply_pct = 100*(i0_high/$i0_low - 1)
 echo "i0_supply_pct = $&i0_supply_pct"
 .endc

@@ -32,7 +32,7 @@ XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=1  ad=2.32 
 XMPQ   NCAS  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=10  nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
 XMCA   NCAS  NCAS  VSS   VSS  sky130_fd_pr__nfet_01v8 l=4   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long, Vgs 0.2 V above XMDC
 XMNQ   PCAS  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 6.25 uA
-XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=4   nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32  as=4.64  pd=0.58  ps=9.16
 
 * ----------------------------------------------------------------------------
 * constant-gm reference
@@ -42,13 +42,13 @@ XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=4   nf=1  ad=1.16 
 * follows 1/XRR, a res_high_po like R_L, over temperature and resistor corner.
 XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16
 XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.15 w=32  nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9   $ 4x XMR1, body on source
-XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=1 l=12.6                                                  $ sets I0, about 16 uA
+XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=1 l=11.5                                                  $ sets I0, about 16 uA
 XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=32  nf=4  ad=4.64  as=6.96  pd=1.16  ps=17.74  $ long, little DIBL
 
 * The start-up current flows through XMCR into XMR1, so the reference can never
 * rest at zero current, and it also sets the gate of the cascode XMR2C.
 XMSU   NCR   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.6 uA
-XMCR   NCR   NCR   NR    VSS  sky130_fd_pr__nfet_01v8 l=1    w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMCR   NCR   NCR   NR    VSS  sky130_fd_pr__nfet_01v8 l=1    w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16   $ weak inversion
 
 * cascoded PMOS mirror, equal branch currents over supply
 XMRPA  NAC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
@@ -59,7 +59,7 @@ XMRPBC NB    PCAS  NBC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8  
 * The follower closes the PMOS diode a Vgs above its gate, which leaves room
 * for the cascode XMR2C at 1.62 V. The diode node NB has a high impedance, so
 * XCNB makes it the dominant pole of that local loop, well below the pole at PR.
-XMRF   VDD   NB    PR    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=6   nf=2  ad=0.87  as=1.74  pd=0.58  ps=7.74
+XMRF   VDD   NB    PR    PR   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=1.16  ps=8.32   $ body on source
 XMRFN  PR    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8   nf=8  ad=1.16  as=1.45  pd=2.32  ps=4.9    $ 25 uA
 XCNB   NB    VSS   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
@@ -89,15 +89,14 @@ XMDC   X     NCAS  DS    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=2  ad=1.16 
 * VB regulation loop
 * ----------------------------------------------------------------------------
 
-* XM7S copies the replica's XM6R under a cascode at VC, as M7 copies M6 in
-* the core. XMPS mirrors that copy, and XMPX returns a sixth of it to X,
-* which settles where it equals the DAC current.
+* XM7S copies the replica's XM6R under a long cascode. XMPS mirrors that
+* copy, and XMPX returns a sixth of it to X, which settles where it equals the
+* DAC current.
 * The sky130 models shift the current of a device with its finger count,
 * differently at each process corner, so every ratio here is made of
 * repeated instances of one geometry.
 XM7S   D7S   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32  $ equal to XM6R
-XM8S   T8S   VC    D7S   D7S  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32  $ 3x XM8R
-XMQS   PS    VDD   T8S   T8S  sky130_fd_pr__nfet_01v8 l=0.15 w=9  nf=3  ad=1.31  as=2.61  pd=0.87  ps=10.74  $ 3x XMQC
+XM8S   PS    VCL   D7S   D7S  sky130_fd_pr__nfet_01v8 l=1    w=60 nf=12 ad=8.7   as=9.57  pd=3.48  ps=13.1   $ 3x XM8L
 XMPS0  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPS1  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPS2  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
@@ -109,6 +108,14 @@ XMPX   Y     PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9  
 * The two drains still differ by up to 0.1 V over the corners, so the mirror
 * is long.
 XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=240 nf=24 ad=34.8  as=36.25 pd=6.96  ps=42.82
+
+* XM8S is long, so PS, which follows VDD, no longer reaches D7S through DIBL.
+* Its gate VCL sits a long-device Vgs above a diode at the density of XM6R,
+* so D7S stays at the level of G6R.
+XMPL0  VCL   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPL1  VCL   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XM8L   VCL   VCL   D7L   D7L  sky130_fd_pr__nfet_01v8 l=1    w=20 nf=4  ad=2.9   as=3.48  pd=1.16  ps=7.74
+XM6L   D7L   D7L   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ XM6R density
 
 * The follower lifts PS a Vgs above the mirror gate. A plain PMOS diode
 * would leave PS near 0.5 V at 1.62 V and -20 C, below what XM8S needs.
@@ -129,9 +136,11 @@ XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * ----------------------------------------------------------------------------
 
 * 1/8 of XM5, XM6, with eight R1 copies in series per resistor
-* XMQR copies the on quad device, gate at VDD, so the drain of XM5R follows VDD
-* as the tail does and DIBL in M5 no longer moves I0 against the replica
-XMQR   VB    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=8  nf=2  ad=1.16  as=1.74  pd=0.58  ps=8.87
+* XMQR stands for the on quad device, gate at VDD, so the drain of XM5R follows
+* VDD as the tail does. The running LO lifts the on gate above VDD, so XMQR is
+* four times a 1/8 copy, which puts TR at the mean level of TAILA. A narrower
+* XMQR left XM5R in triode at 1.62 V and I0 6 % high there.
+XMQR   VB    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9
 XM5R   TR    VB    S5R   S5R  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32
 XR1R0 S5R R1R1 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR1R1 R1R1 R1R2 sky130_fd_pr__res_generic_po w=4 l=2.4
@@ -155,15 +164,13 @@ XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35 
 * VC replica
 * ----------------------------------------------------------------------------
 
-* One third of the VB replica current, in the stack of the sense path at a
-* third of its width.
-* XMQC puts the drain of XM8R a quad Vgs below VDD, as TAILB holds the drain
-* of M8, so the replica copies the DIBL of M8. XMPK keeps VC alive at
-* power-up, while XM8S and XMPS are still off.
+* One third of the VB replica current. XMQC puts the drain of XM8R at the mean
+* level of TAILB, as XMQR does for TR, so the replica copies the DIBL of M8.
+* XMPK keeps VC alive at power-up, while XMPS is still off.
 XMPC0  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPC1  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPK   VC    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.6 uA start-up
-XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=3  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ quad density
+XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3  ad=1.74  as=2.32  pd=0.87  ps=9.74   $ as XMQR
 XM8R   T8R   VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M8 density
 XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M6 density
 
