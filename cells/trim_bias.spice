@@ -38,16 +38,17 @@ XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32 
 * constant-gm reference
 * ----------------------------------------------------------------------------
 
-* XMR1 and XMR2 run near the current density of M5 and M6, so gm of M5
-* follows 1/XRR, a res_high_po like R_L, over temperature and resistor corner.
+* XMR1 and XMR2 share the length of M5 and M6 and run at about half their
+* current density, where I0 rose most steeply with temperature. The gm they
+* set follows 1/XRR, a res_high_po like R_L, over temperature and corner.
 XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16
 XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.15 w=32  nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9   $ 4x XMR1, body on source
-XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=1 l=11.5                                                  $ sets I0, about 16 uA
+XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=1 l=11.5   $ sets I0, about 16 uA
 XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=32  nf=4  ad=4.64  as=6.96  pd=1.16  ps=17.74  $ long, little DIBL
 
 * The start-up current flows through XMCR into XMR1, so the reference can never
 * rest at zero current, and it also sets the gate of the cascode XMR2C.
-XMSU   NCR   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.6 uA
+XMSU   NCR   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ about 1.2 uA
 XMCR   NCR   NCR   NR    VSS  sky130_fd_pr__nfet_01v8 l=1    w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16   $ weak inversion
 
 * cascoded PMOS mirror, equal branch currents over supply

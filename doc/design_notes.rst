@@ -213,49 +213,199 @@ takes about one code more.
 8 Bias
 ======
 
-trim_bias now builds its own temperature law from IREF. A Widlar current
-(XMA and XMW in weak inversion across the res_high_po XRW) less a fixed IREF
-copy (XMS) flows in XMWP and XMT, and both the DAC base (18 units) and the
-binary fingers (1, 2, 4, 8 units) mirror XMT, so the relative slope of I0 does
-not depend on the code. VB is regulated: XM7S copies the replica's XM6R under
-a cascode at VC, the copy returns to X through the XMPS mirror against the DAC
-current, and X drives the PMOS pass device XMPB. The failures met on the way
-are listed below, with the runs that found them (operating points on the
-schematic at 27 C and 1.8 V unless stated).
+trim_bias derives I0 from a constant-gm reference. XMR1 and XMR2, four times
+wider with the res_high_po XRR in its source and its body on the source, run
+at L = 0.15 um and about 2 uA/um, half the current density of M5 and M6, so
+the gm they set follows 1/XRR and with it R_L. A cascoded PMOS mirror (XMRPA,
+XMRPB) forces equal branch currents, and the follower XMRF closes its diode a
+Vgs above the mirror gate, which leaves room at 1.62 V for the long cascode
+XMR2C that holds the drain of XMR2 over supply. A start-up current from PREF
+flows through XMCR into XMR1, so the reference can never rest at zero
+current, and sets the gate of XMR2C. XMTP copies the reference into XMT (21
+DAC units), and both the DAC base (21 units) and the binary fingers (1, 2, 4
+and 8 units) mirror XMT. VB is regulated as before: XM7S copies the replica's
+XM6R, XMPS mirrors the copy, XMPX returns a sixth of it to X against the DAC
+current, and X drives the pass device XMPB.
 
-* A Widlar referenced to the IREF diode XMREF gave only +0.14 %/K, because
-  XMREF runs in moderate inversion and its Vgs difference to XMW is far from
-  PTAT. XMA is now a separate weak-inversion diode at 25 uA, and XMS takes
-  21 uA off the Widlar current. I_T rises by +0.43 %/K and I0 at code 5 by
-  +0.40 %/K at tt.
-* Every PMOS copy of PREF moved 4 to 5 % over 1.62 to 1.98 V, because XMNP
-  has no cascode and PREF follows the supply. The law now has its own
-  cascoded IREF copy (XMN2, XMN2C) into the PMOS reference PT, and XMPA,
-  XMTP and XMW are cascoded (PCAS, NCAS). I_T moves 0.6 % over supply.
-* The sense mirror's diode node sat about 1.1 V below VDD, which put XM8S in
-  triode and the sense copy 10 % off. The NMOS follower XMLS now lifts PS a
-  Vgs above the mirror gate PG, and the cascode XMPY holds the drain of XMPX
-  near the level of PS, so the regulation error at tt fell to 1.8 %
-  (mix bench, tt).
-* The VC replica and the sense cascode XM8S each sit under a copy of the on
-  quad device (XMQC, XMQS), so the drain of XM8R follows VDD as TAILB does.
-  The branch error at tt is +0.61 % (mix bench, tt).
+The failures met on the way are listed below with the runs that found them.
+Operating points are stand-alone ngspice runs of the schematic through the
+sign-off model header, at code 5, 27 C and 1.8 V unless stated.
 
-The loop has 68 to 70 dB of DC gain and 59 to 64 degrees of phase margin at
-codes 0 and 15 at tt and ff_cold (vb_loop bench). The bench opens the loop at
-XRG, between X and the pass gate, with a current across XRG (a series voltage)
-and a shunt current into XG, and combines the two by Middlebrook's double
-injection. The start-up bench ramps VDD and IREF from 0 V in 1 us and finds
-I0 within 0.001 % of its settled value at all four corners.
+* Subtracting a fixed IREF copy from a Widlar current (the first cut)
+  multiplied the resistor-corner dependence of I_T by the same factor as its
+  temperature slope, and the upper codes at low resistors asked for more
+  current than the core carries (trim_range margin -2.00 dB). The
+  constant-gm reference has no subtraction.
+* The reference's slope over temperature depends little on its degree of
+  inversion in this kit. In an earlier state of the circuit the replica
+  current rose by 0.18, 0.20, 0.22 and 0.16 %/K for XMR1 widths of 4, 6, 8
+  and 12 um, and the reference by 0.13 to 0.15 %/K near weak inversion (64
+  and 128 um), where the DIBL offset between XMR1 and XMR2 dilutes the PTAT
+  term (operating points at tt, -20 to 85 C). XMR1 is 8 um wide. In the
+  finished circuit I0 at tt rises from 0.822 to 1.029 mA between -20 and
+  85 C, +0.21 %/K (branch at tt, temp = -20, 27 and 85 C, operating point).
+* XMR2C at L = 0.15 um let the drain of XMR2 move 34 mV over supply, and the
+  reference current moved 3.3 % from 1.62 to 1.98 V. XMR2C is now 1 um long.
+  The start-up device XMSU then ran in triode at 1.62 V, its current moved
+  20 % and took the cascode gate with it, so XMCR is wide enough to sit in
+  weak inversion. The PMOS cascodes ran with 16 to 33 mV across them, because
+  the follower's body effect lifted NB, so XMRF has its body on its source
+  and PCAS sits higher (XMPP 16 um wide). The reference now moves 0.85 % over
+  supply.
+* The follower-closed diodes oscillated in the start-up transient at
+  ff_cold, code 15 (NB from 0.81 to 1.67 V, PS from 0.29 to 1.85 V, I0
+  6.7 % off its settled value, startup bench). NB and PS are high-impedance
+  nodes inside a local loop whose second pole is the mirror gate, and the
+  long PMOS mirrors had put about 25 pF on PG. The mirrors are now short
+  (L = 1 um in the cascoded reference, 2 um in the sense mirror), the
+  followers run at 25 and 100 uA, and XCNB (2 pF) and XCPS (4 pF) make the
+  diode nodes dominant. XCPS added a pole to the VB loop, whose phase margin
+  at tt fell to 43 degrees, so XCX is 70 um square (about 10 pF).
+* The kit's models shift a device's current with its finger count, by a
+  different amount at each process corner. A w = 10 um, nf = 2 device against
+  a w = 30 um, nf = 6 device at equal bias gives 0.983 of the width ratio at
+  ss and 1.013 at ff. The one-third sense copy XM7S (nf = 2 against XM6R,
+  nf = 6) therefore put the regulation error at +2.2 % at ss and -1.7 % at ff
+  (high resistors). XM7S now equals XM6R, and every ratio of the sense mirror
+  and the VC replica is made of repeated instances of one device.
+* The sense cascode at L = 0.15 um passed the supply from PS to D7S through
+  DIBL (1.5 % of the sense current over supply). XM8S is 1 um long, with its
+  gate VCL a long-device Vgs above a diode at the density of XM6R.
+* The wide cascode XMPY sets the drain of XMPX near PS. At w = 80 um it sat
+  50 mV above PS and the mirror was 1 % low at tt. It is 240 um wide.
+* I0 fell 5.9 % from 1.62 to 1.98 V in the transient at tt (branch), while
+  the replica current held within 0.5 %. The running LO lifts the on quad
+  gate above VDD, so TAILA sat 0.10 to 0.15 V above the replica's TR, and at
+  1.62 V the replica device XM5R ran in triode with 66 mV across it. XMQR is
+  four times a 1/8 copy of the quad device, and XMQC likewise, so TR sits at
+  the mean tail level. I0 now moves +0.31 % over supply at tt (branch).
+* The vb_loop bench printed the phase margin of code 0 again when the
+  measurement at code 15 failed. Each result now starts from a sentinel and
+  is checked, and a missing crossing prints an error and ends the run with a
+  non-zero status.
+
+Every figure below comes from ``signoff sim signoff/anamix.toml BENCH
+--corner CORNER --samples 0`` on the schematic, and those at the crossings
+from the same command on signoff/crossings.toml. The branch figures at the
+two crossings come from the branch deck under a configuration that holds only
+those two corners.
+
+The figures of the finished circuit are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Result
+   * - Trim range margin
+     - trim_range
+     - -0.059 dB (ff/low 7.39 to 9.44 dB, ss/high 9.04 to 11.43 dB)
+   * - Gain against code
+     - code_sweep, tt
+     - 8.29 to 10.77 dB, steps 0.08 to 0.27 dB
+   * - Trimmed window
+     - trim_window, tt
+     - 8.63 to 9.95 dB at code 5 (9.45 dB at 27 C, 1.8 V)
+   * - Trimmed window
+     - trim_window, ss_hot
+     - 8.36 to 9.64 dB at code 2 (9.20 dB)
+   * - Trimmed window
+     - trim_window, ff_cold
+     - 7.76 to 11.21 dB at code 15, out of range (9.93 dB)
+   * - Phase margin, codes 0 and 15
+     - vb_loop, tt and ff_cold
+     - 61.3 to 64.6 deg, 59.8 to 64.0 deg
+   * - Phase margin, code 0
+     - vb_loop, ss_hot and ss_cold
+     - 68.3 deg, 81.4 deg (code 15 has no crossing)
+   * - Start-up error, codes 0 and 15
+     - startup, every corner
+     - within 0.0004 %
+   * - I0 over 1.62 to 1.98 V at 27 C
+     - branch, tt, ss_hot, ff_cold
+     - +0.31 %, -1.01 %, +1.55 %
+   * - I0 over 1.62 to 1.98 V at 27 C
+     - branch, ss_lv_cold_lr and ff_lv_hot_hr
+     - +0.04 %, +0.83 %
+   * - Regulation error at the picked code
+     - trim, tt, ss_hot, ss_cold, ff_cold
+     - +0.02 %, -0.85 %, +1.56 %, +0.67 %
+   * - Gain, I0, supply current at code 15
+     - mix, tt
+     - 9.45 dB, 0.957 mA, 6.27 mA
+   * - LO-to-IF isolation, regulation error
+     - mix, tt
+     - 44.3 dB, +0.02 %
+
+The crossings of signoff/crossings.toml give the results below (trim bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Gain (dB)
+     - Branch error (%)
+     - M5 margin (mV)
+     - M8 margin (mV)
+   * - ff_lv_hot_hr
+     - 6
+     - 7.53
+     - +0.39
+     - 158.6
+     - 225.0
+   * - ff_lv_hot_lr
+     - 15
+     - 7.76
+     - -1.57
+     - 3.8
+     - 113.6
+   * - ss_hv_cold_lr
+     - 6
+     - 10.59
+     - +0.38
+     - 288.2
+     - 336.9
+   * - ss_lv_cold_lr
+     - 6
+     - 8.99
+     - -2.26
+     - -34.6
+     - 40.2
+   * - ff_hv_hot_hr
+     - 6
+     - 8.11
+     - +1.59
+     - 532.5
+     - 586.1
+
+The loop has 70 to 74 dB of DC gain. The start-up bench ramps VDD and IREF
+from 0 V in 1 us and finds I0 within 0.001 % of its settled value at codes 0
+and 15 at every corner.
 
 The open cases are listed below. They are listed in signoff/pending.
 
-* At ss_hot and ss_cold, code 15 asks for more current than the core can
-  carry at 1.62 V. VB reaches VDD, the loop saturates and has no unity-gain
-  crossing, so vb_loop_stability has no figure there (code 0 gives 66
-  degrees at ss_hot).
-* The resistor-corner dependence of I_T is amplified by XMS together with
-  the slope. At the low-resistor crossings the upper codes ask for more
-  current than the core can carry, and the gain falls from code 0 to 15
-  (trim_range at ss_low, 8.78 to 7.50 dB). The law needs a steeper Widlar
-  (a larger PTAT share) and less subtraction.
+* The core cannot carry the upper codes at 1.62 V on slow transistors. VB =
+  Vgs5 + I0 (R1 + R2) + Vgs6 reaches VDD at about 0.71 mA at ss, high
+  resistors, -20 C and about 1.1 mA at 85 C, while code 15 asks for about
+  1.0 and 1.3 mA. The loop saturates and has no unity-gain crossing, so
+  vb_loop_stability has no figure at code 15 at ss_hot and ss_cold. The same
+  saturation leaves a regulation error of +1.56 % at ss_cold and a negative
+  M5 margin at ss_lv_cold_lr. Fitting code 15 under VB would need the
+  reference at ss, -20 C to give about half of its current at tt, which a
+  reference that holds gm cannot do, or a lower VB stack in the core.
+* At ff with low resistors the gain stops rising above about 1.3 mA, because
+  I0 R_L brings the IF nodes down toward the tails, which follow the on quad
+  gate. The IF-only estimate reaches only 9.44 dB at code 15 there, so
+  the trim range misses its 0.15 dB margin, and ff_cold and ff_lv_hot_lr trim
+  to code 15 and lose 2 dB at 1.62 V and 85 C.
+* Over temperature the gain still falls 0.6 to 0.8 dB from 27 to 85 C at tt. I0
+  rises by only +0.21 %/K, and the rest of the drop is commutation, which the
+  held LO swing of lo_buffer is meant to remove. The goal of 0.12 dB over
+  supply and temperature is missed at every corner.
+* The steps near the codes that ss/high picks (codes 1 to 3) are 0.23 to
+  0.27 dB, over the 0.2 dB of the window budget. A larger base would give smaller
+  steps but shrink the trim range further.
+* The M5 margin at the picked code is 47.3 mV at ss_hot and 20.9 mV at
+  ss_cold (trim bench). The first cut gave -14.8 and 46.9 mV there.
