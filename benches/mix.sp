@@ -25,17 +25,17 @@ CRF  rf_ac rf 10p
 * ----------------------------------------------------------------------------
 .control
 save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i)
-save @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmdc.msky130_fd_pr__nfet_01v8[id]
 tran 1p 50n 0 4p
 
 * capture and settling check: two IF periods after 10 ns
 wrdata mix_tran.dat v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i)
 
-* VB source headroom after settling
-let mvb = abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran margin_vb min mvb from=10n to=50n
-let margin_vb_source_mv = 1000*margin_vb
-echo "margin_vb_source_mv = $&margin_vb_source_mv"
+* VB regulation, replica current against six times the DAC current
+meas tran i_replica avg @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8[id] from=10n to=50n
+meas tran i_dac avg @m.xdut.xbias.xmdc.msky130_fd_pr__nfet_01v8[id] from=10n to=50n
+let vb_regulation_error_pct = 100*(i_replica/(6*i_dac) - 1)
+echo "vb_regulation_error_pct = $&vb_regulation_error_pct"
 
 * supply current at the highest code
 alterparam code = 15

@@ -1,5 +1,5 @@
 * ============================================================================
-* trim_bias.spice: trim DAC and bias replicas for the mixer
+* trim_bias.spice: trim DAC, regulated VB and bias replicas
 * ============================================================================
 
 .subckt trim_bias IREF TRIM0 TRIM1 TRIM2 TRIM3 VB VC NB_LO NB_IF VDD VSS
@@ -8,70 +8,141 @@
 * reference
 * ----------------------------------------------------------------------------
 
-* 16 fingers of 1 um, the DAC unit pitch
-XMREF  IREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16 nf=16 ad=2.32 as=2.61 pd=4.64 ps=7.22
-XMNP   PREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16 nf=16 ad=2.32 as=2.61 pd=4.64 ps=7.22
-XMPR   PREF  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
+* 16 fingers of 1 um
+XMREF  IREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=4.64  ps=7.22
+XMNP   PREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=4.64  ps=7.22
+XMPR   PREF  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
 
 * ----------------------------------------------------------------------------
 * fixed tail references
 * ----------------------------------------------------------------------------
 
-XMPL   NB_LO PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
-XMNL   NB_LO NB_LO VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMPI   NB_IF PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
-XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMPL   NB_LO PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMNL   NB_LO NB_LO VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=1  ad=2.32  as=2.32  pd=16.6  ps=16.6
+XMPI   NB_IF PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=1  ad=2.32  as=2.32  pd=16.6  ps=16.6
+
+* ----------------------------------------------------------------------------
+* cascode biases
+* ----------------------------------------------------------------------------
+
+* NCAS holds the DAC drains at about 0.2 V. PCAS sits a fixed drop below VDD,
+* so the PMOS cascodes keep the reference mirror at a constant drain voltage
+* over supply.
+XMPQ   NCAS  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=10  nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+XMCA   NCAS  NCAS  VSS   VSS  sky130_fd_pr__nfet_01v8 l=4   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long, Vgs 0.2 V above XMDC
+XMNQ   PCAS  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 6.25 uA
+XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32  as=4.64  pd=0.58  ps=9.16
+
+* ----------------------------------------------------------------------------
+* constant-gm reference
+* ----------------------------------------------------------------------------
+
+* XMR1 and XMR2 share the length of M5 and M6 and run at about half their
+* current density, where I0 rose most steeply with temperature. The gm they
+* set follows 1/XRR, a res_high_po like R_L, over temperature and corner.
+XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16
+XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.15 w=32  nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9   $ 4x XMR1, body on source
+XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=1 l=11.5   $ sets I0, about 16 uA
+XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=32  nf=4  ad=4.64  as=6.96  pd=1.16  ps=17.74  $ long, little DIBL
+
+* The start-up current flows through XMCR into XMR1, so the reference can never
+* rest at zero current, and it also sets the gate of the cascode XMR2C.
+XMSU   NCR   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ about 1.2 uA
+XMCR   NCR   NCR   NR    VSS  sky130_fd_pr__nfet_01v8 l=1    w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16   $ weak inversion
+
+* cascoded PMOS mirror, equal branch currents over supply
+XMRPA  NAC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMRPAC NR    PCAS  NAC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMRPB  NBC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMRPBC NB    PCAS  NBC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+
+* The follower closes the PMOS diode a Vgs above its gate, which leaves room
+* for the cascode XMR2C at 1.62 V. The diode node NB has a high impedance, so
+* XCNB makes it the dominant pole of that local loop, well below the pole at PR.
+XMRF   VDD   NB    PR    PR   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=1.16  ps=8.32   $ body on source
+XMRFN  PR    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8   nf=8  ad=1.16  as=1.45  pd=2.32  ps=4.9    $ 25 uA
+XCNB   NB    VSS   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* copy into the DAC reference
+XMTP   NTC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMTPC  NT    PCAS  NTC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=42  nf=21 ad=6.38  as=6.38  pd=10.38 ps=10.38  $ 21 DAC units
 
 * ----------------------------------------------------------------------------
 * trim DAC
 * ----------------------------------------------------------------------------
 
-* one 1 um finger (3.1 uA) per LSB, about 56 uA of I0
-XM0    D0    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0    SUM   TRIM0 D0    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1    D1    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
-XS1    SUM   TRIM1 D1    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-XM2    D2    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=4 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
-XS2    SUM   TRIM2 D2    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
-XM3    D3    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8 nf=8 ad=1.16 as=1.45 pd=2.32 ps=4.9
-XS3    SUM   TRIM3 D3    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
+* base of 21 units plus a binary 1, 2, 4, 8; a unit is one 2/2 um finger
+XMB    DS    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=42  nf=21 ad=6.38  as=6.38  pd=10.38 ps=10.38
+XM0    D0    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XS0    DS    TRIM0 D0    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM1    D1    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=4   nf=2  ad=0.58  as=1.16  pd=0.58  ps=5.16
+XS1    DS    TRIM1 D1    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=4  nf=2  ad=0.58  as=1.16  pd=0.58  ps=5.16
+XM2    D2    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=8   nf=4  ad=1.16  as=1.74  pd=1.16  ps=5.74
+XS2    DS    TRIM2 D2    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=8  nf=4  ad=1.16  as=1.74  pd=1.16  ps=5.74
+XM3    D3    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=16  nf=8  ad=2.32  as=2.9   pd=2.32  ps=6.9
+XS3    DS    TRIM3 D3    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8  ad=2.32  as=2.9   pd=2.32  ps=6.9
+
+XMDC   X     NCAS  DS    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16
 
 * ----------------------------------------------------------------------------
-* temperature branch
+* VB regulation loop
 * ----------------------------------------------------------------------------
 
-* The rising current is a Widlar: the Vgs difference of XMA (moderate
-* inversion, 100 uA) and XMW (weak inversion) across XRW, so Vth cancels and
-* the current rises with UT/R. XMPS takes a fixed IREF copy off it, which
-* steepens the slope to about +0.24 %/K of I0 at code 5. XRW sets the slope
-* and I0 together; XMPS sets the slope.
-XMPA   NA    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=16 ad=23.2 as=24.65 pd=4.64 ps=29.28
-XMA    NA    NA    VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-* own p-well with the body on the source, so body effect leaves the Vgs difference alone
-XMW    SUM   NA    SW    SW   sky130_fd_pr__nfet_01v8 l=1   w=64 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
-XRW    SW    VSS   VSS  sky130_fd_pr__res_high_po w=1 l=3.0
-* 10 x 6.25 uA subtracted
-XMPS   SUM   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=100 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48
+* XM7S copies the replica's XM6R under a long cascode. XMPS mirrors that
+* copy, and XMPX returns a sixth of it to X, which settles where it equals the
+* DAC current.
+* The sky130 models shift the current of a device with its finger count,
+* differently at each process corner, so every ratio here is made of
+* repeated instances of one geometry.
+XM7S   D7S   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32  $ equal to XM6R
+XM8S   PS    VCL   D7S   D7S  sky130_fd_pr__nfet_01v8 l=1    w=60 nf=12 ad=8.7   as=9.57  pd=3.48  ps=13.1   $ 3x XM8L
+XMPS0  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS1  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS2  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS3  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS4  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS5  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPX   Y     PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+* Its gate at PG puts Y a PMOS Vsg above PG, which the width sets near PS.
+* The two drains still differ by up to 0.1 V over the corners, so the mirror
+* is long.
+XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=240 nf=24 ad=34.8  as=36.25 pd=6.96  ps=42.82
 
-* ----------------------------------------------------------------------------
-* output mirror
-* ----------------------------------------------------------------------------
+* XM8S is long, so PS, which follows VDD, no longer reaches D7S through DIBL.
+* Its gate VCL sits a long-device Vgs above a diode at the density of XM6R,
+* so D7S stays at the level of G6R.
+XMPL0  VCL   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPL1  VCL   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XM8L   VCL   VCL   D7L   D7L  sky130_fd_pr__nfet_01v8 l=1    w=20 nf=4  ad=2.9   as=3.48  pd=1.16  ps=7.74
+XM6L   D7L   D7L   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ XM6R density
 
-XMP0   SUM   SUM   VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=16 ad=23.2 as=26.1 pd=4.64 ps=25.22
-* 36:16 mirror into the 1/8 replica, so I0 is about 18 I_SUM; wide for
-* headroom at 1.62 V
-XMPB   VB    SUM   VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=360 nf=36 ad=52.2 as=55.1 pd=10.44 ps=31.02
-XMPC   VC    SUM   VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=360 nf=36 ad=52.2 as=55.1 pd=10.44 ps=31.02
+* The follower lifts PS a Vgs above the mirror gate. A plain PMOS diode
+* would leave PS near 0.5 V at 1.62 V and -20 C, below what XM8S needs.
+XMLS   VDD   PS    PG    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=1.16  ps=8.32
+XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=9.28  ps=9.86   $ 100 uA
+XCPS   PS    VSS   sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* The pass device may run in triode at 1.62 V and -20 C; it stays near weak
+* inversion there, so its gm holds up. XCX sets the dominant pole at X and is
+* tied to VDD, so that X follows supply steps.
+* XRG is where the vb_loop testbench opens the loop for its two injections.
+XRG    X     XG    sky130_fd_pr__res_generic_po w=1 l=2
+XMPB   VB    XG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=40 ad=58    as=60.9  pd=11.6  ps=32.18
+XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ----------------------------------------------------------------------------
 * VB replica
 * ----------------------------------------------------------------------------
 
 * 1/8 of XM5, XM6, with eight R1 copies in series per resistor
-* XMQR copies the on quad device, gate at VDD, so the drain of XM5R follows VDD
-* as the tail does and DIBL in M5 no longer moves I0 against the replica
-XMQR   VB    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=1.74 pd=0.58 ps=8.87
-XM5R   TR    VB    S5R   S5R  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+* XMQR stands for the on quad device, gate at VDD, so the drain of XM5R follows
+* VDD as the tail does. The running LO lifts the on gate above VDD, so XMQR is
+* four times a 1/8 copy, which puts TR at the mean level of TAILA. A narrower
+* XMQR left XM5R in triode at 1.62 V and I0 6 % high there.
+XMQR   VB    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9
+XM5R   TR    VB    S5R   S5R  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32
 XR1R0 S5R R1R1 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR1R1 R1R1 R1R2 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR1R2 R1R2 R1R3 sky130_fd_pr__res_generic_po w=4 l=2.4
@@ -88,15 +159,20 @@ XR2R4 R2R4 R2R5 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR2R5 R2R5 R2R6 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR2R6 R2R6 R2R7 sky130_fd_pr__res_generic_po w=4 l=2.4
 XR2R7 R2R7 G6R sky130_fd_pr__res_generic_po w=4 l=2.4
-XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32
 
 * ----------------------------------------------------------------------------
 * VC replica
 * ----------------------------------------------------------------------------
 
-* w 24 rather than 30 (1/8 of M8) lifts VC a little, so that I7 matches I5
-* (-0.7 % at code 5, tt)
-XM8R   VC    VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=6.96 ps=9.28
-XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+* One third of the VB replica current. XMQC puts the drain of XM8R at the mean
+* level of TAILB, as XMQR does for TR, so the replica copies the DIBL of M8.
+* XMPK keeps VC alive at power-up, while XMPS is still off.
+XMPC0  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPC1  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPK   VC    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.6 uA start-up
+XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3  ad=1.74  as=2.32  pd=0.87  ps=9.74   $ as XMQR
+XM8R   T8R   VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M8 density
+XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M6 density
 
 .ends trim_bias
