@@ -54,8 +54,7 @@ signoff: gds port-table-built
 # design runs outside CI (results in doc/design_notes.rst)
 # ----------------------------------------------------------------------------
 branch:
-	$(SIGNOFF) sim $(CONFIG) branch --schematic --corner tt,ss_hot,ss_cold,ff_cold --at vdd=1.62,1.8,1.98
-	$(SIGNOFF) sim $(CONFIG) branch --schematic --corner tt --at temp=-20,27,85
+	$(SIGNOFF) sim signoff/crossings.toml branch
 
 sweep:
 	$(SIGNOFF) sim $(CONFIG) code_sweep --corner $(CORNER)

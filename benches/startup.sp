@@ -21,24 +21,30 @@ RLON lo_n 0 1g
 * runs
 * ----------------------------------------------------------------------------
 .control
+* I0 is read from the drop across the loads. With the LO at rest both quad
+* devices of each pair conduct, so each IF node carries I0 and the ratio of two
+* drops is the ratio of two I0 values, whatever the corner of R_L. The core's
+* own devices are not probed, because the extraction renumbers them.
 foreach trimcode 0 15
   alterparam code = $trimcode
   reset
 
   * settled value at full supply
   op
-  let i0_settled = @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id]
-  set i0_settled = $&i0_settled
+  let drop_settled = v(vdd) - (v(xdut.ifp_i) + v(xdut.ifn_i))/2
+  set drop_settled = $&drop_settled
 
   * VDD and IREF ramp from zero in 1 us, every node starts at 0 V
   let vfull = v(vdd)
-  alter @vdd[pwl] = [ 0 0 1e-6 $&vfull ]
+  set vfull = $&vfull
+  alter @vdd[pwl] = [ 0 0 1e-6 $vfull ]
   alter @iref[pwl] = [ 0 0 1e-6 50e-6 ]
-  save @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id] v(vdd)
+  save v(xdut.ifp_i) v(xdut.ifn_i) v(vdd)
   tran 5n 20u 0 20n uic
-  meas tran i0_ramp avg @m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
-  meas tran vdd_half find v(vdd) at=0.5u
-  let i0_error_pct = 100*(i0_ramp/$i0_settled - 1)
+  let ifcm = (v(xdut.ifp_i) + v(xdut.ifn_i))/2
+  meas tran cm_ramp avg ifcm from=19u to=20u
+  meas tran vdd_end avg v(vdd) from=19u to=20u
+  let i0_error_pct = 100*((vdd_end - cm_ramp)/$drop_settled - 1)
   echo "code = $trimcode"
   echo "i0_error_pct = $&i0_error_pct"
 end

@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anamix.bench import Testbench, figures, mix_figures, print_trim, trim_at_test  # noqa: E402
 
+SUPPLY_RANGE = (1.62, 1.98)
 MARGINS = ["margin_m5_mv", "margin_m8_mv", "margin_quad_mv", "vb_regulation_error_pct", "branch_error_pct"]
 
 
@@ -21,6 +22,14 @@ def main():
     for name, value in figures(log, MARGINS).items():
         print(f"{name} = {value:.3f}")
     print(f"gain_db = {mix_figures(folder)['gain_db']:.4f}")
+
+    # I0 at the picked code over the supply range, at the corner's temperature
+    i0 = {}
+    for vdd in SUPPLY_RANGE:
+        _, log = testbench.mix(f"supply_{vdd}", trim.code, vdd=vdd, headroom=True)
+        i0[vdd] = figures(log, ["i0_ma"])["i0_ma"]
+    low, high = (i0[vdd] for vdd in SUPPLY_RANGE)
+    print(f"i0_supply_pct = {100 * (high / low - 1):.3f}")
 
 
 if __name__ == "__main__":
