@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/anamix.toml
 CORNER  ?= tt
 
-.PHONY: all setup gmid port-table port-table-built mix test pytest signoff gds layout-png branch sweep clean
+.PHONY: all setup gmid port-table port-table-built mix test pytest signoff gds layout-png sweep clean
 
 all: test
 
@@ -53,9 +53,6 @@ signoff: gds port-table-built
 # ----------------------------------------------------------------------------
 # design runs outside CI (results in doc/design_notes.rst)
 # ----------------------------------------------------------------------------
-branch:
-	$(SIGNOFF) sim signoff/crossings.toml branch
-
 sweep:
 	$(SIGNOFF) sim $(CONFIG) code_sweep --corner $(CORNER)
 

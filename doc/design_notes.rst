@@ -112,8 +112,13 @@ window. The three attempts at that row are recorded under ``doc/attempts``.
 5 Input stage runs
 ==================
 
-The runs below are ``make branch`` (``signoff sim signoff/anamix.toml branch``)
-on the schematic at code 5, with the quad gates at VDD and no LO.
+The runs below were made with the branch deck of the first version
+(``signoff sim signoff/anamix.toml branch``) on the schematic at code 5, with
+the quad gates at VDD and no LO, and describe the first version's bias. The
+deck probed the core's devices by their schematic names, which the
+extraction renumbers, so it was removed when the core was drawn; the trim
+bench now prints I0, the branch error and I0 over supply at the picked code
+(section 11).
 
 The ratio I7/I5 is given over supply at each corner in the table below.
 

@@ -59,13 +59,15 @@ fails but a margin used by other findings is lost.
      - binding
      - Cascode M8 over M7, with VC from a replica that holds M7's drain at
        M6's level.
-     - row branch_balance (trim bench, picked code, every corner);
-       ``make branch`` (I7/I5 at 1.62, 1.8 and 1.98 V).
+     - rows branch_balance and i0_supply (trim bench, picked code, every
+       corner, I0 at 1.62 and 1.98 V); row crossing_branch_balance at the
+       crossings.
    * - DR5
      - Gain drifted about 0.8 dB over -20 to 85 C at a fixed I0.
      - binding
      - A branch of trim_bias whose current rises with temperature.
-     - ``make branch`` (R_b at -20, 27, 85 C); trim_window bench.
+     - trim_window bench (gain at -20 and 85 C); the trim bench prints I0
+       at the picked code.
    * - DR6
      - A body-tied quad on a DC-coupled LO put the quad into triode at ss_hot.
      - margin
@@ -156,8 +158,8 @@ fails but a margin used by other findings is lost.
        the DAC current and drives a PMOS pass device, which may run in
        triode, into VB and its 6 pF.
      - rows vb_loop_stability and bias_startup at every corner; row
-       vb_regulation in place of the VB source margin; i0_supply_pct printed
-       by the branch bench; rows crossing_margin_m5 and crossing_margin_m8 at
+       vb_regulation in place of the VB source margin; row i0_supply
+       (trim bench); rows crossing_margin_m5 and crossing_margin_m8 at
        ss_lv_cold_lr.
    * - R3-5
      - The held-state noise estimate passes the bias network's noise (about
