@@ -10,11 +10,13 @@ from anamix import measure  # noqa: E402
 from anamix.bench import F_LO, Testbench, print_trim, trim_at_test  # noqa: E402
 
 # The IF offset settles for some 40 ns after the tones start, and its leak
-# into the IM3 bins is comparable to the products before that. The capture
-# therefore starts at 50 ns and holds two 25 MHz periods, whose halves give
-# the extractor its settling floor.
+# into the IM3 bins is comparable to the products before that. With the
+# held-swing LO buffer and the regulated VB, the IM3 bins at tt and ff_cold
+# still moved 8 to 12 % between 50-90 and 90-130 ns, so the capture starts at
+# 130 ns. It holds two 25 MHz periods, whose halves give the extractor its
+# settling floor.
 TONES = [(2.45e9, -30.0), (2.475e9, -30.0)]
-WINDOW = (50e-9, 130e-9)
+WINDOW = (130e-9, 210e-9)
 
 
 def main():

@@ -45,9 +45,11 @@ plus and minus 0.2 V through 50 ohm.
 * The kit's deep n-well junction diodes (sky130_fd_pr__model__parasitic__diode_pw2dn
   and sky130_fd_pr__diode_pw2nd_05v5) stopped the mix transient with
   "Timestep too small" on the supply branch at every reltol tried. The well
-  junctions of M5, M8, the quad pairs and the followers are modelled instead
+  junctions of M5, M8, the quad pairs and the followers were first modelled
   as estimated capacitances to VDD (0.1 fF/um2 of area plus 0.37 fF/um of
-  edge), like the wire loads.
+  edge), like the wire loads. Since the core is drawn, its well junctions
+  come from the extraction as linear capacitances (section 8); the
+  followers in if_buffer keep their estimates.
 * The stand-alone ngspice runner first accepted a log in which a transient had
   stopped with "Timestep too small". It now fails on that message, on
   "doAnalyses" and on any "Error:" line.
@@ -59,9 +61,19 @@ plus and minus 0.2 V through 50 ohm.
   window, and the iip3 bench captures two 25 MHz periods from 50 to 130 ns.
   At -30 dBm per tone and tt, the IM3 products stand 200 times above
   that floor, and a capture at -80 dBm per tone is refused as undecided.
+* With the second-version bias and LO buffer merged, the iip3 bench at
+  ff_cold stopped as undecided: the lower IM3 product (2.96e-5 V) moved by
+  3.8e-6 V between the two halves of the 50 to 130 ns window, and by 8 % at
+  tt, while ss_hot and ss_cold had settled. The capture now runs from 130 to
+  210 ns, where the products stand 86 to 1400 times above their floors at
+  tt, ss_hot and ff_cold (``signoff sim signoff/anamix.toml iip3 --corner
+  tt,ff_cold,ss_hot --samples 0``, extracted core).
 
 3 Bias and buffers
 ==================
+
+The trim_bias notes below describe the first version's bias, which section 10
+replaced.
 
 * trim_bias, temperature branch: the first cut took a large Widlar current
   (about 120 uA at the summing node) less a fixed 94 uA IREF copy. That gave
@@ -183,7 +195,8 @@ pending row.
 
 Every net between blocks carries an estimated wire capacitance until the
 macro is drawn. The values are listed in the table below and are placed in
-``cells/anamix.spice`` and, for the tails, ``cells/mixer_core.spice``.
+``cells/anamix.spice``. The tail estimates were removed from the core's
+schematic when the core was drawn; the extraction gives them (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +215,7 @@ macro is drawn. The values are listed in the table below and are placed in
      - 20 each
    * - NB_LO, NB_IF
      - 15 each
-   * - TAILA, TAILB
+   * - TAILA, TAILB (removed, now extracted)
      - 30 each
 
 7 LO-to-IF isolation
@@ -780,3 +793,102 @@ The open cases are listed below. They are listed in signoff/pending.
   steps but shrink the trim range further.
 * The M5 margin at the picked code is 47.3 mV at ss_hot and 20.9 mV at
   ss_cold (trim bench). The first cut gave -14.8 and 46.9 mV there.
+
+11 Merged circuit on the extracted core
+=======================================
+
+With the held LO swing, the constant-gm bias and the drawn core together,
+the core is simulated from its C-only extraction in every run of
+signoff/anamix.toml and signoff/crossings.toml; the other blocks are
+schematic. Two benches had to change for that, because the extraction
+renumbers the core's devices:
+
+* The start-up bench read I0 from M5's drain current by its schematic name
+  and stopped with "no such device" on the extracted core. It now reads I0
+  from the drop across the loads: with the LO pins at rest both devices of
+  each quad pair conduct, so the ratio of two drops VDD - (V(IFP_I) +
+  V(IFN_I))/2 is the ratio of two I0 values.
+* The branch deck probed M5, M6 and M7 by name and was removed. I0 over
+  supply became a row (i0_supply): the trim bench runs the mix deck at the
+  picked code at 1.62 and 1.98 V and the corner's temperature, and reads I0
+  from M5, found by its terminals.
+
+Side run on the reference: XMR1 and XMR2 at L = 1 um (w = 12 and 48 um) in
+place of 0.15 um, tried in a scratch copy, raised I0 at tt, code 4 by a
+quarter and left its slope unchanged (+0.19 %/K against +0.20 %/K, a copy of
+the mix deck at -20 and 85 C). The change was not kept; attempt 5 under
+``doc/attempts`` gives the split of the window's temperature drift.
+
+The crossings of signoff/crossings.toml gave the results below
+(``signoff sim signoff/crossings.toml trim lo_loop lo_startup mix`` and
+``vb_loop startup``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Gain (dB)
+     - Port error (dB)
+     - Branch (%)
+     - M5 / M8 / quad margin (mV)
+     - VB regulation (%)
+     - I0 over supply (%)
+   * - ff_lv_hot_hr
+     - 5
+     - 7.57
+     - 0.43
+     - +0.60
+     - 166 / 229 / 58
+     - -0.81
+     - +0.36
+   * - ff_lv_hot_lr
+     - 10
+     - 8.51
+     - 0.59
+     - -0.55
+     - 55 / 144 / 38
+     - +0.67
+     - +0.72
+   * - ss_hv_cold_lr
+     - 5
+     - 10.54
+     - 0.68
+     - +0.29
+     - 306 / 352 / 247
+     - +0.58
+     - +9.47
+   * - ss_lv_cold_lr
+     - 5
+     - 9.38
+     - 0.68
+     - -2.47
+     - -27 / 51 / 279
+     - +2.44
+     - +9.47
+   * - ff_hv_hot_hr
+     - 5
+     - 8.13
+     - 0.43
+     - +1.80
+     - 536 / 586 / 46
+     - -3.89
+     - +0.36
+   * - ff_hv_hot_lr
+     - 10
+     - 9.13
+     - 0.59
+     - +1.03
+     - 430 / 500 / 26
+     - -2.11
+     - +0.72
+
+The LO buffer's loop keeps 77.1 to 80.4 degrees and starts within 0 % at
+every crossing, the VB loop keeps 57.9 to 71.2 degrees at codes 0 and 15
+except at ss_lv_cold_lr, code 15, where VB reaches VDD and the loop has no
+unity-gain crossing, and the start-up bench finds I0 at its settled value at
+every crossing. At ss with low resistors and -20 C, I0 at 1.62 V is held by
+VB at VDD, so I0 over supply reads +9.5 % and the mix bench gives 32.4 dB of
+LO-to-IF isolation with no mismatch at 1.62 V (the branch error of -2.5 %
+leaks the LO). The VB regulation error of -3.9 % at ff, 1.98 V, 85 C was not
+traced in this version.
