@@ -98,17 +98,24 @@ XMDC   X     NCAS  DS    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=2  ad=1.16 
 * repeated instances of one geometry.
 XM7S   D7S   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32  $ equal to XM6R
 XM8S   PS    VCL   D7S   D7S  sky130_fd_pr__nfet_01v8 l=1    w=60 nf=12 ad=8.7   as=9.57  pd=3.48  ps=13.1   $ 3x XM8L
-XMPS0  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS1  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS2  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS3  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS4  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS5  PS    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS0  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS1  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS2  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS3  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS4  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS5  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPX   Y     PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-* Its gate at PG puts Y a PMOS Vsg above PG, which the width sets near PS.
-* The two drains still differ by up to 0.1 V over the corners, so the mirror
-* is long.
-XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=240 nf=24 ad=34.8  as=36.25 pd=6.96  ps=42.82
+* Each mirror device has a cascode of one geometry with its gate at PG, so the
+* drains PSI and Y sit a Vsg of equal density above PG, within 10 mV at every
+* corner and supply, whatever PS and X do. Without the six on the sense side,
+* PS (a Vgs of XMLS above PG) and Y differed by up to 230 mV over the corners.
+XMPSC0 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC1 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC2 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC3 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC4 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC5 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
 
 * XM8S is long, so PS, which follows VDD, no longer reaches D7S through DIBL.
 * Its gate VCL sits a long-device Vgs above a diode at the density of XM6R,
@@ -120,7 +127,7 @@ XM6L   D7L   D7L   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45 
 
 * The follower lifts PS a Vgs above the mirror gate. A plain PMOS diode
 * would leave PS near 0.5 V at 1.62 V and -20 C, below what XM8S needs.
-XMLS   VDD   PS    PG    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=1.16  ps=8.32
+XMLS   VDD   PS    PG    PG   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=1.16  ps=8.32   $ body on source, so PS - PG does not follow VDD
 XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=9.28  ps=9.86   $ 100 uA
 XCPS   PS    VSS   sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
