@@ -892,3 +892,33 @@ VB at VDD, so I0 over supply reads +9.5 % and the mix bench gives 32.4 dB of
 LO-to-IF isolation with no mismatch at 1.62 V (the branch error of -2.5 %
 leaks the LO). The VB regulation error of -3.9 % at ff, 1.98 V, 85 C was not
 traced in this version.
+
+The first full run of the merged circuit (``signoff run
+signoff/anamix.toml``, extracted core) gave a VB regulation error of -4.3 %
+at ss_hot and 1.98 V, and I0 fell 2.6 % from 1.62 to 1.98 V there, while the
+replica still followed I0 within 0.1 %. Operating points of that run's own
+decks showed the cause: the sense mirror XMPS has its drain at PS, a Vgs of
+the follower XMLS above PG, and XMPX has its drain at Y, a Vsg of the cascode
+XMPY above PG. XMLS had its body on VSS, so PS - PG grew by 63 mV from 1.62
+to 1.98 V through the body effect, and Y - PS ran from -13 to -230 mV over
+the corners, which the long mirror turned into 1 to 4 % of current. XMLS now
+has its body on its source, and each XMPS device has a cascode of the
+geometry of XMPY (80/0.5 um) with its gate at PG, so the drains PSI and Y
+sit within 5 to 10 mV of each other at every corner and supply (operating
+points at tt, ss_hot, ss_cold and ff_cold, 1.62 and 1.98 V). The trim bench
+then gave a regulation error of -0.63 to +0.29 % at the four corners and
+-0.75 to +0.99 % at the six crossings, and the VB loop's phase margin rose
+to 63.8 to 67.1 degrees at tt (``signoff sim signoff/anamix.toml vb_loop
+startup`` and ``trim``, ``signoff sim signoff/crossings.toml trim vb_loop
+startup``, extracted core).
+
+With the regulation flat, I0 over supply shows the reference's own supply
+dependence: +0.70 % at tt, +0.38 % at ss_hot, -0.46 % at ss_cold and
++1.03 % at ff_cold (row i0_supply, limit 1 %), and +2.0 to +2.6 % at the ff,
+85 C crossings. The DAC current rises 1.1 % from 1.62 to 1.98 V at ff_cold
+(operating point). About a third of that comes from the start-up current
+XMSU, which flows into XMR1 and rises 5.5 % with VDD: at L = 4 um in place of
+1 um the DAC current rose 0.80 % instead of 1.13 %, but the reference fell
+10 %, so the change was not kept. The rest is the drain of XMR2, which moves
+3.8 mV. At ss with low resistors and -20 C, I0 at 1.62 V is held by VB at
+VDD and rises 8.3 % at 1.98 V.
