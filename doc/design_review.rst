@@ -160,7 +160,9 @@ fails but a margin used by other findings is lost.
      - rows vb_loop_stability and bias_startup at every corner; row
        vb_regulation in place of the VB source margin; row i0_supply
        (trim bench); rows crossing_margin_m5 and crossing_margin_m8 at
-       ss_lv_cold_lr.
+       ss_lv_cold_lr; rows crossing_vb_regulation, crossing_i0_supply,
+       crossing_vb_loop_stability and crossing_bias_startup at every
+       crossing.
    * - R3-5
      - The held-state noise estimate passes the bias network's noise (about
        15 pA/sqrt(Hz) into TAILA at 50 MHz, against 4.9 pA/sqrt(Hz) from the

@@ -135,3 +135,13 @@ which the quad margin at ff, 85 C cannot take at a gate bias of VDD). At
 1.62 V the headroom of the stack is shared between M5 and the quad: their
 margins sum to VDD - I0 (R_L + R1 + R2) - Vgs6 - Vdsat5 - Vdsat_q whatever
 the quad gate level, 93 mV at ff, low resistors, 85 C, code 10.
+
+Later run
+---------
+
+The sense mirror of the VB loop was then cascoded so that the regulation
+holds within 1 % at every corner (design notes, section 11). The same
+architecture then gave, in ``signoff run signoff/anamix.toml`` (extracted
+core): tt, code 4: 9.61 / 8.77 / 9.89 / 8.98 / 9.46 dB; ss_hot, code 2:
+9.06 / 8.36 / 9.39 / 8.60 / 9.06 dB; ff_cold, code 10: 10.44 / 8.51 / 11.15 /
+9.16 / 10.07 dB. The row stays missed at ss_hot and ff_cold.
