@@ -33,7 +33,7 @@ layout-png: gds
 # ----------------------------------------------------------------------------
 # main job: the mix bench at one corner
 # ----------------------------------------------------------------------------
-mix:
+mix: gds
 	$(SIGNOFF) sim $(CONFIG) mix --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -53,7 +53,7 @@ signoff: gds port-table-built
 # ----------------------------------------------------------------------------
 # design runs outside CI (results in doc/design_notes.rst)
 # ----------------------------------------------------------------------------
-sweep:
+sweep: gds
 	$(SIGNOFF) sim $(CONFIG) code_sweep --corner $(CORNER)
 
 clean:

@@ -11,7 +11,7 @@ to 9.5 dB.
 
 ## 1 Block diagram
 
-The signal flows from left to right. Only mixer_core will be drawn.
+The signal flows from left to right. Only mixer_core is drawn.
 
 ```
                  +----------------------- mixer_core -----------------------+
@@ -35,37 +35,72 @@ The macro has the pins below.
 
 ## 2 Results
 
-Every figure below comes from `signoff run signoff/anamix.toml` on the
-schematic netlists (no layout is drawn yet), with junction areas and estimated
-wire loads, at the corner named. The trim benches pick the code at 27 C and
-1.8 V from the IF amplitude alone and then measure at the corner's own supply
-and temperature.
+Every figure below comes from `signoff run signoff/anamix.toml` with the core
+(rf_input, switching_quad, RL1, RL2 and the VB and VC capacitors) drawn and
+simulated from its C-only extraction; lo_buffer, if_buffer and trim_bias are
+schematic netlists with estimated wire loads. The trim benches pick the code
+at 27 C and 1.8 V from the IF amplitude alone and then measure at the
+corner's own supply and temperature.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Conversion gain after trim | >= 8 dB | 8.26 dB | ss_hot | met on the schematic |
-| Trimmed gain window over supply and temperature | 8.5 to 10.5 dB | 8.02 to 11.61 dB | ff_cold | missed (tt: 8.68 to 10.19 dB, met) |
-| S11, 0.4 to 2.5 GHz, every code | <= -9 dB | -10.61 dB | ss_cold | met on the schematic |
-| IIP3 at the trimmed code | >= -10 dBm | -2.92 dBm | ff_cold | met on the schematic |
-| IF 3 dB bandwidth | >= 200 MHz | 781 MHz | ss_hot | met on the schematic |
-| Low-voltage yield, 10 mismatch samples | >= 7 dB | 8.13 dB | ss_hot, sample 4 | met on the schematic |
-| Supply current at code 15 | <= 13 mA | 6.31 mA | tt | met on the schematic |
-| Whole circuit at code 5, typical | >= 8 dB | 9.29 dB | tt | met on the schematic |
-| Whole circuit at code 5, every corner | >= 6 dB | 8.63 dB | ss_hot | met on the schematic |
+| Conversion gain after trim | >= 8 dB | 8.36 dB | ss_hot | met |
+| Trimmed gain window over supply and temperature | 8.5 to 10.5 dB | 8.51 to 11.15 dB | ff_cold | missed (tt 8.77 to 9.89 dB, met; ss_hot 8.36 to 9.39 dB) |
+| S11, 0.4 to 2.5 GHz, every code | <= -9 dB | -11.90 dB | ff_cold | met |
+| IIP3 at the trimmed code | >= -10 dBm | -2.80 dBm | ss_cold | met |
+| IF 3 dB bandwidth | >= 200 MHz | 734 MHz | ss_hot | met |
+| Low-voltage yield, 10 mismatch samples | >= 7 dB | 8.21 dB | ss_hot, sample 3 | met |
+| Supply current at code 15 | <= 13 mA | 7.20 mA | tt | met |
+| Whole circuit at code 5, typical | >= 8 dB | 9.67 dB | tt | met |
+| Whole circuit at code 5, every corner | >= 6 dB | 8.95 dB | ss_hot | met |
+| Phase margin of the VB loop, codes 0 and 15 | >= 45 deg | no crossing at code 15 | ss_hot, ss_cold | missed (63.8 to 67.1 deg at tt) |
+| I0 after a supply ramp from 0 V | within 2 % | 0.000 % | every corner | met |
 | Model against transistors | <= 0.5 dB | | | not built |
-| DSB noise figure, .noise estimate (stretch) | <= 14 dB | 15.87 dB | ff_cold | missed (tt: 14.77 dB) |
-| LO-to-IF isolation, 10 samples (stretch) | >= 40 dB | 33.51 dB | tt, sample 10 | missed |
+| DSB noise figure, .noise estimate (stretch) | <= 14 dB | 15.71 dB | ff_cold | missed (tt 14.69 dB) |
+| LO-to-IF isolation, 10 samples (stretch) | >= 40 dB | 34.75 dB | tt, sample 8 | missed (43.98 dB with no mismatch) |
 
-The project's own rows from the design review (headroom of M5, M8, the quad
-and the VB source, branch balance, LO offset, settling, trim error, trim range
-at the process and resistor crossings, DAC step and monotonicity) are judged in
-the same run. Two of them are missed: the VB source has 4.8 mV of headroom at
-ss_cold (45.5 mV at ss_hot), and the first DAC step is 0.62 dB.
+The same rows on the schematic core (`signoff sim signoff/anamix.toml trim
+s11 if_bandwidth mix --schematic --samples 0`), which since the layout carries
+no well or wiring capacitance of its own, read higher, as the table below
+shows; at ss the schematic core trims to code 0 and is out of range.
+
+| Row | Extracted core | Schematic core |
+|---|---|---|
+| Conversion gain after trim, worst (ss_hot) | 8.36 dB | 8.90 dB |
+| S11, worst (ff_cold) | -11.90 dB | -12.27 dB |
+| IF bandwidth, worst (ss_hot) | 734 MHz | 825 MHz |
+| Whole circuit at code 5, tt | 9.67 dB | 10.41 dB |
+| LO-to-IF isolation, tt, no mismatch | 43.98 dB | 40.97 dB |
+
+The yield and isolation figures cover the ten fixed-seed mismatch samples
+that CI runs, and those ten only; at ss_hot the ten give 8.21 to 8.87 dB. In
+the review of the first version, these ten seeds gave a gain spread of
+0.11 dB where runs on other seeds gave 0.28 dB (schematic), so the ten can
+understate the spread.
+
+The project's own rows from the design review are judged in the same run:
+headroom of M5, M8 and the quad, VB regulation, I0 over supply, branch
+balance, LO offset, nominal LO isolation, settling, trim error, trim range at
+the process and resistor crossings, DAC step and monotonicity, and the LO
+buffer's loop and start-up. Two are missed: the M5 margin is 21.7 mV at
+ss_cold (46.1 mV at ss_hot), and I0 rises 1.03 % from 1.62 to 1.98 V at
+ff_cold.
+
+The crossings of the specification's ranges (transistor corner, supply,
+temperature and resistor corner) are a configuration of their own,
+`signoff/crossings.toml`, with a row for each case that once failed there.
+The trimmed gain is 7.60 dB at ff, 1.62 V, 85 C with high resistors; at ss,
+1.62 V, -20 C with low resistors VB reaches VDD and M5 leaves saturation;
+and at ff, 85 C the quad margin falls to 21.5 mV.
+
+The core covers 11187 um2 (`mixer_core.area_um2`, most of it the two
+bypass capacitors) and passes DRC and LVS in `signoff run
+signoff/mixer_core.toml`. Its layout is shown in `doc/mixer_core_layout.png`.
 
 Rows that are missed, and parts not yet built, are listed with their figures in
 `signoff/pending`. The design failures met so far and their fixes are in the
-design notes, and the review findings in the design review record (both under
-`doc/`).
+design notes, the attempts at the trimmed window in `doc/attempts`, and the
+review findings in the design review record (all under `doc/`).
 
 ## 3 Use
 
@@ -79,22 +114,30 @@ make setup mix      # install the Python packages, run the mix bench at tt
 make setup test     # pytest, then signoff run on every configuration
 ```
 
-The run also plants the fault in `tests/faults/` (M7 with half the fingers
-of M6) in a copy of the project and requires function_typical to fail there.
+`make gds` draws the core into `build/gds/mixer_core.gds` with
+`cells/layout/mixer_core.py`; `make test` draws it first. `make layout-png`
+renders the committed layout picture through KLayout's Python.
 
-Design runs outside CI are `make branch` (input-stage currents and R_b over
-supply and temperature), `make sweep` (gain against code), `make gmid` (the
+The run plants two faults in copies of the project: M7 with half the
+fingers of M6, in the schematic and the layout alike, must fail
+function_typical, and M5 drawn without its deep n-well must fail LVS on
+mixer_core. It also rebuilds the characterised port factor table from the
+schematic (`make port-table-built`) and compares it with the committed
+`anamix/port_factor_tt.csv`.
+
+Design runs outside CI are `make sweep` (gain against code), `make gmid` (the
 gm/ID tables) and `make port-table` (the characterised port factor that the
-trim uses, to be regenerated after any change to the input stage).
+trim uses, to be regenerated after any change to the input stage or the
+bias).
 
 ## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit per block, and the top level |
+| cells | one hand-written SPICE subcircuit per block, the top level, and the core's layout script (`cells/layout`) |
 | benches | ngspice decks, their post scripts and the command benches |
 | anamix | Python measurement, trim and bench code |
-| tools | generators of the gm/ID and port factor tables |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | pytest known-answer tests |
-| doc | design review record, design notes, recorded attempts, gm/ID table |
+| tools | generators of the gm/ID and port factor tables, and the layout picture |
+| signoff | the sign-off configurations (the macro, the drawn core, the crossings), the locked limits and the pending list |
+| tests | pytest known-answer tests, their cases and the planted faults |
+| doc | design review record, design notes, recorded attempts, gm/ID table, layout picture |
