@@ -285,14 +285,16 @@ The failures met, with cause and fix, are listed below.
    current by the number of fingers (``anamix/bench.py``). The tt run on the
    extracted core gave a branch error of -0.80 % and margins of 211 mV (M5),
    283 mV (M8) and 116 mV (quad) at code 8.
+5. core_s11 is met on the extracted core (limit -9 dB): -10.10 dB at
+   ss_cold before the second-version bias and LO buffer were merged, and
+   -11.90 dB at ff_cold after (``signoff run signoff/mixer_core.toml``).
+   signoff counts the row as open while lo_buffer, if_buffer and trim_bias
+   have no layout.
 6. The planted fault that draws M7 with half the fingers of M6 first changed
    the schematic alone. With the core extracted, that change no longer
    reaches the simulated netlist. The fault now changes the schematic and
    the layout alike (every second M7 unit left as a dummy), so LVS still
    matches, and function_typical falls to 4.33 dB at tt.
-5. core_s11 is met on the extracted core, with -10.10 dB at ss_cold (limit
-   -9 dB), but signoff counts the row as open while lo_buffer, if_buffer and
-   trim_bias have no layout.
 
 The extracted well and tail capacitances that replace the estimates are
 listed in the table below.
