@@ -670,7 +670,10 @@ sign-off model header, at code 5, 27 C and 1.8 V unless stated.
   is checked, and a missing crossing prints an error and ends the run with a
   non-zero status.
 
-Every figure below comes from ``signoff sim signoff/anamix.toml BENCH
+The figures below describe the bias before the held-swing LO buffer was
+merged and the core extracted; section 11 gives the merged circuit. The
+branch deck named here was removed later (section 5). Every figure below
+comes from ``signoff sim signoff/anamix.toml BENCH
 --corner CORNER --samples 0`` on the schematic, and those at the crossings
 from the same command on signoff/crossings.toml. The branch figures at the
 two crossings come from the branch deck under a configuration that holds only
