@@ -45,6 +45,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds port-table-built
+	@echo "== signoff/pending: rows not yet met and parts not yet built"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "== $$config"; \
 	    $(SIGNOFF) run $$config -j $$(nproc) || exit 1; \
