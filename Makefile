@@ -46,7 +46,7 @@ pytest:
 
 signoff: gds port-table-built
 	@echo "== signoff/pending: rows not yet met and parts not yet built"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@sed -e '/^#/d' -e '/^$$/d' signoff/pending
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "== $$config"; \
 	    $(SIGNOFF) run $$config -j $$(nproc) || exit 1; \

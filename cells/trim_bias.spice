@@ -26,11 +26,11 @@ XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=1  ad=2.32 
 * cascode biases
 * ----------------------------------------------------------------------------
 
-* NCAS holds the DAC drains at about 0.2 V. PCAS sits a fixed drop below VDD,
-* so the PMOS cascodes keep the reference mirror at a constant drain voltage
+* NCAS holds the DAC drains at 0.23 to 0.35 V over the corners. PCAS sits a
+* fixed drop below VDD, so the PMOS cascodes keep the reference mirror at a constant drain voltage
 * over supply.
 XMPQ   NCAS  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=10  nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
-XMCA   NCAS  NCAS  VSS   VSS  sky130_fd_pr__nfet_01v8 l=4   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long, Vgs 0.2 V above XMDC
+XMCA   NCAS  NCAS  VSS   VSS  sky130_fd_pr__nfet_01v8 l=4   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long, so NCAS sits a Vgs of XMDC above DS
 XMNQ   PCAS  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 6.25 uA
 XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32  as=4.64  pd=0.58  ps=9.16
 
