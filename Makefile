@@ -8,7 +8,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/anamix.toml
 CORNER  ?= tt
 
-.PHONY: all setup gmid port-table port-table-built mix test pytest signoff gds layout-png sweep clean
+.PHONY: all setup gmid port-table port-table-built mix test pytest signoff gds layout-png sweep clean \
+        model production-trim im3-slope window-sweep plots
 
 all: test
 
@@ -57,6 +58,26 @@ signoff: gds port-table-built
 # ----------------------------------------------------------------------------
 sweep: gds
 	$(SIGNOFF) sim $(CONFIG) code_sweep --corner $(CORNER)
+
+model: gds
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+production-trim: gds
+	$(SIGNOFF) sim $(CONFIG) production_trim --corner tt,ss_hot,ff_cold --out build/signoff/trim_corners
+	$(SIGNOFF) sim $(CONFIG) production_trim --corner tt,ss_hot --samples 10 --out build/signoff/trim_samples
+	$(PYTHON) tools/production_trim.py --corners build/signoff/trim_corners --samples build/signoff/trim_samples --out doc/production_trim.csv
+
+im3-slope: gds
+	$(SIGNOFF) sim $(CONFIG) im3_slope --corner tt,ff_cold,ss_cold
+
+window-sweep: gds
+	$(SIGNOFF) sim $(CONFIG) window_sweep --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/window_sweep
+
+plots: window-sweep
+	$(SIGNOFF) sim $(CONFIG) s11 if_bandwidth -j 2 --out build/signoff/plots
+	$(PYTHON) tools/plots.py window build/signoff/window_sweep/spec/window_sweep doc/gain_window.png
+	$(PYTHON) tools/plots.py s11 build/signoff/plots/spec/s11 doc/s11.png
+	$(PYTHON) tools/plots.py if build/signoff/plots/spec/if_bandwidth doc/if_response.png
 
 clean:
 	rm -rf build

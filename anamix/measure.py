@@ -283,3 +283,22 @@ def _numeric(field):
     except ValueError:
         return False
     return True
+
+
+# ----------------------------------------------------------------------------
+# power slope
+# ----------------------------------------------------------------------------
+
+def slope_db_per_db(levels_db, outputs_db):
+    """Least-squares slope of outputs_db against levels_db, in dB/dB."""
+    levels = np.asarray(levels_db, dtype=float)
+    outputs = np.asarray(outputs_db, dtype=float)
+    if levels.ndim != 1 or levels.shape != outputs.shape:
+        raise ValueError("levels and outputs must be equal one-dimensional lists")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(outputs))):
+        raise ValueError("non-finite level or output")
+    if np.unique(levels).size < 2:
+        raise ValueError(f"a slope needs two distinct levels, got {levels.tolist()}")
+
+    offsets = levels - levels.mean()
+    return float(np.sum(offsets * (outputs - outputs.mean())) / np.sum(offsets ** 2))

@@ -23,6 +23,7 @@ VPIN rf_pin rf 0
 * sweep of codes and LO states
 * ----------------------------------------------------------------------------
 .control
+set appendwrite
 let worst = -1000
 let worst_code = -1
 foreach lostate 1 -1
@@ -38,6 +39,7 @@ foreach lostate 1 -1
     ac lin 43 0.4e9 2.5e9
     let zin = v(rf)/i(vpin)
     let s11db = db((zin - 50)/(zin + 50))
+    wrdata s11_sweep.dat s11db
     let top = vecmax(s11db)
     if top > worst
       let worst = top

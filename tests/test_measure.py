@@ -8,6 +8,7 @@ import pytest
 
 from anamix.measure import (UndecidedError, bandwidth_mhz, conversion_gain_db, floor, iip3_dbm,
                             read_wrdata, tone)
+from anamix.measure import slope_db_per_db
 
 F_LO   = 2.40e9
 F_RF   = 2.45e9
@@ -278,3 +279,48 @@ def test_wrdata_garbled(tmp_path, text):
 def test_wrdata_missing(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "absent.txt", ["if_p", "rf"])
+
+
+# ----------------------------------------------------------------------------
+# power slope
+# ----------------------------------------------------------------------------
+
+LEVELS = [-45.0, -40.0, -35.0, -30.0]
+
+
+@pytest.mark.parametrize("order", [3, 2, 1])
+def test_slope_of_an_order(order):
+    outputs = [order * level - 17.0 for level in LEVELS]
+    assert slope_db_per_db(LEVELS, outputs) == pytest.approx(order, abs=1e-9)
+    assert slope_db_per_db(LEVELS[::-1], outputs[::-1]) == pytest.approx(order, abs=1e-9)
+
+
+def test_slope_sign_and_fit():
+    assert slope_db_per_db(LEVELS, [-2 * level for level in LEVELS]) == pytest.approx(-2, abs=1e-9)
+
+    # a third-order product with scatter of +-0.3 dB still fits near 3
+    scatter = [0.3, -0.3, -0.3, 0.3]
+    outputs = [3 * level + error for level, error in zip(LEVELS, scatter)]
+    assert slope_db_per_db(LEVELS, outputs) == pytest.approx(3, abs=0.01)
+
+
+def test_slope_of_mixed_orders_lies_between():
+    # equal second- and third-order products at -30 dBm
+    outputs = [10 * math.log10(10 ** (3 * (level + 30) / 10) + 10 ** (2 * (level + 30) / 10))
+               for level in LEVELS]
+    assert 2.1 < slope_db_per_db(LEVELS, outputs) < 2.9
+
+
+@pytest.mark.parametrize("levels, outputs", [
+    ([], []),
+    ([-30.0], [-90.0]),
+    ([-30.0, -30.0, -30.0], [-90.0, -91.0, -92.0]),
+    (LEVELS, [-120.0, -105.0, -90.0]),
+    (LEVELS, [-120.0, np.nan, -90.0, -75.0]),
+    (LEVELS, [-120.0, -np.inf, -90.0, -75.0]),
+    ([[-45.0, -40.0], [-35.0, -30.0]], [[-120.0, -105.0], [-90.0, -75.0]]),
+    (LEVELS, ["-120", "-105", "n/a", "-75"]),
+])
+def test_slope_bad_input(levels, outputs):
+    with pytest.raises(ValueError):
+        slope_db_per_db(levels, outputs)

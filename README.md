@@ -35,6 +35,8 @@ The macro has the pins below.
 
 ## 2 Results
 
+The datasheet, doc/datasheet.rst, gives every row with its run and netlist, the production trim, the model and the plots.
+
 Every figure below comes from `signoff run signoff/anamix.toml` with the core
 (rf_input, switching_quad, RL1, RL2 and the VB and VC capacitors) drawn and
 simulated from its C-only extraction; lo_buffer, if_buffer and trim_bias are
