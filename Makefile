@@ -9,7 +9,7 @@ CONFIG  := signoff/anamix.toml
 CORNER  ?= tt
 
 .PHONY: all setup gmid port-table port-table-built mix test pytest signoff gds layout-png sweep clean \
-        model production-trim im3-slope window-sweep plots
+        model production-trim im3-slope window-sweep model-yield plots
 
 all: test
 
@@ -66,6 +66,12 @@ production-trim: gds
 	$(SIGNOFF) sim $(CONFIG) production_trim --corner tt,ss_hot,ff_cold --out build/signoff/trim_corners
 	$(SIGNOFF) sim $(CONFIG) production_trim --corner tt,ss_hot --samples 10 --out build/signoff/trim_samples
 	$(PYTHON) tools/production_trim.py --corners build/signoff/trim_corners --samples build/signoff/trim_samples --out doc/production_trim.csv
+
+model-yield: gds
+	$(SIGNOFF) sim $(CONFIG) model_yield --corner ss_hot --samples 10 -j 4 --out build/signoff/yield_gain
+	$(SIGNOFF) sim $(CONFIG) model_yield --corner tt --samples 10 -j 4 --out build/signoff/yield_isolation
+	$(PYTHON) tools/model_yield.py --gain build/signoff/yield_gain/spec/model_yield \
+		--isolation build/signoff/yield_isolation/spec/model_yield --out doc/model_yield.csv
 
 im3-slope: gds
 	$(SIGNOFF) sim $(CONFIG) im3_slope --corner tt,ff_cold,ss_cold

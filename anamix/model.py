@@ -22,10 +22,10 @@ class Terms:
     code:         int
     i0:           float    # input-stage branch current, A
     r_in:         float    # real part of the RF port impedance at F_RF, ohm
-    y_tail:       float    # differential current into the quad per pin volt at F_RF, S
+    y_tail:       float    # input stage's differential Norton current into the tails per pin volt at F_RF, S
     r_load:       float    # differential IF node impedance at F_IF, ohm
-    a_if:         float    # followers into the next stage at F_IF
-    commutation:  float    # quad against an ideal square wave
+    a_if:         float    # followers into the next stage at F_IF, with the quad running
+    commutation:  float    # running quad against an ideal square wave
 
     def __post_init__(self):
         for name in ("i0", "r_in", "y_tail", "r_load", "a_if", "commutation"):
@@ -76,8 +76,12 @@ def switching_law(vd, response_plus, response_minus, v_held=V_HELD):
     return steered / full
 
 
-def commutation(vd, law, t, v_gate, f_lo=F_LO):
+def quasi_static_commutation(vd, law, t, v_gate, f_lo=F_LO):
     """First harmonic of m(v_gate(t)) against that of a square wave, 4/pi.
+
+    The quad follows its DC switching law at every instant here, so the
+    charge of the tail and gate capacitances within the LO transitions is
+    left out; commutation_from_run holds it.
 
     t must span a whole number of LO periods.
     """
@@ -94,6 +98,19 @@ def commutation(vd, law, t, v_gate, f_lo=F_LO):
     switching = np.interp(np.interp(grid, t, v_gate), vd, law)
     first = 2 * np.mean(switching * np.exp(-2j * np.pi * f_lo * grid))
     return abs(first) / (4 / math.pi)
+
+
+def commutation_from_run(node_if, tail_rf, r_load):
+    """Commutation of a running quad fed with a known differential tail current.
+
+    node_if is the differential IF node amplitude at F_IF and tail_rf the
+    amplitude of the tail current at F_RF; an ideal square wave would give
+    (2/pi) tail_rf r_load.
+    """
+    for name, value in (("node_if", node_if), ("tail_rf", tail_rf), ("r_load", r_load)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} = {value} is not a positive number")
+    return node_if / ((2 / math.pi) * tail_rf * r_load)
 
 
 def _grid(vd):

@@ -24,10 +24,14 @@ COMPARE_CODE = 5
 PORTS = ["rf", "lo_p", "lo_n", "if_p", "if_n", "iref", "trim0", "trim1", "trim2", "trim3", "vdd", "0"]
 
 SWEEP = (-0.48, 0.48, 0.04)     # quad gate difference, V
-LAW_CODES = (0, 5, 15)
+RUN_CODES = (0, 5, 15)          # codes of the running-quad transients
 IMBALANCE = 20e-6               # DC tail imbalance for the switching law, A
 TRANSFER = (-0.8e-3, 0.8e-3, 0.1e-3)   # DC current into the RF pin, A
-LO_RECORD = (10e-9, 10e-9 + 4 / model.F_LO)
+TAIL_RF = 20e-6                 # differential tail current of the running quad, A
+TAIL_DC = 10e-6                 # DC tail imbalance for the LO feedthrough's sensitivity, A
+WINDOW = (10e-9, 30e-9)         # one IF period after the LO buffer settles
+LEVEL_STEPS = 5                 # steps of the held gates onto the running tail level
+TAIL_TOLERANCE = 2e-3           # held tail level against the running mean, V
 
 
 # ----------------------------------------------------------------------------
@@ -51,12 +55,34 @@ def top_body():
     return cards
 
 
+def tail_netlist(netlist, folder):
+    """A copy of the cells with the core's two tails brought out as ports.
+
+    The tails are named taila and tailb in the schematic and in the
+    extracted core alike. Nothing else in the netlist changes.
+    """
+    text = Path(netlist).read_text()
+    pattern = r"^(\.subckt mixer_core [^\n]*)$"
+    if len(re.findall(pattern, text, flags=re.M | re.I)) != 1:
+        raise RuntimeError(f"no single mixer_core subcircuit in {netlist}")
+    body = re.search(r"^\.subckt mixer_core .*?^\.ends", text, flags=re.M | re.S | re.I).group(0)
+    for tail in ("taila", "tailb"):
+        if not re.search(rf"\b{tail}\b", body, flags=re.I):
+            raise RuntimeError(f"the mixer_core of {netlist} has no net {tail}")
+    path = Path(folder) / "cells_tails.spice"
+    path.write_text(re.sub(pattern, r"\1 TAILA TAILB", text, count=1, flags=re.M | re.I))
+    return path
+
+
 def fixture(held):
     """Blocks of the macro wired as in the top level.
 
     The core draws its supply through VSENSE so that its current, 2 I0, is
-    read directly. With held, lo_buffer is left out and the quad gates are
-    driven from the bench through 50 ohm at VDD plus and minus vd/2.
+    read directly, and its tails are pins of the fixture so that a known
+    differential current can be fed into them. With held, lo_buffer is left
+    out and the quad gates are driven from the bench through 50 ohm at VDD
+    plus and minus vd/2. Without it, the real LO drive runs the quad and the
+    RF pin is terminated in the source's 50 ohm.
     """
     cards = []
     for card in top_body():
@@ -66,6 +92,7 @@ def fixture(held):
             continue
         if name == "xcore":
             words = [("vdd_core" if w == "vdd" else w) for w in words]
+            words = words[:-1] + ["taila", "tailb", words[-1]]
         cards.append(" ".join(words))
 
     lines = [".param code = 5",
@@ -95,15 +122,21 @@ def fixture(held):
              "IRF    0 rf dc 0"]
     if held:
         lines += ["VD     vd 0 0.4",
-                  "VGC    gate_c 0 {vdd}",
+                  ".param gate_drop = 0",
+                  "VGC    gate_c 0 {vdd - gate_drop}",
                   "EGP    gate_p gate_c vd 0 0.5",
                   "EGN    gate_n gate_c vd 0 -0.5",
                   "RGP    gate_p lop_i 50",
                   "RGN    gate_n lon_i 50",
                   "IINP   0 ifp_i dc 0 ac 0",
-                  "IINN   0 ifn_i dc 0 ac 0"]
+                  "IINN   0 ifn_i dc 0 ac 0",
+                  "IINA   0 taila dc 0 ac 0",
+                  "IINB   0 tailb dc 0 ac 0"]
     else:
-        lines += [f".include {ROOT / 'benches' / 'lo_drive.spice'}"]
+        lines = [line.replace(" ac 1", "") for line in lines]
+        lines += [f"IINA   0 taila dc 0 sin(0 {TAIL_RF / 2} {model.F_RF})",
+                  f"IINB   0 tailb dc 0 sin(0 {-TAIL_RF / 2} {model.F_RF})",
+                  f".include {ROOT / 'benches' / 'lo_drive.spice'}"]
     return "\n".join(lines)
 
 
@@ -129,23 +162,49 @@ def echoes(code, state, expressions):
     return lines
 
 
-def held_control(codes):
+def held_control(codes, tail_levels):
+    """Held states with the tails at the running quad's mean level.
+
+    With the on gate at VDD + V_HELD/2 the tails sit higher than under the
+    real LO, whose gates spend part of each period below their peak; M5 and
+    M8 then see more drain voltage than they do in use. The gates are moved
+    down until the tails' mean matches tail_levels[code], the mean of the
+    running quad at that code, in LEVEL_STEPS steps of the tail's own error.
+    """
     lines = ["set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        lines += [f"alterparam code = {code}", "reset",
-                  "alter vd dc = 0.4", "op",
+        lines += [f"alterparam code = {code}", "alterparam gate_drop = 0", "reset",
+                  "alter vd dc = 0.4", "op", "set drop = 0"]
+        # each op opens a new plot, so the drop is carried in a variable
+        for _ in range(LEVEL_STEPS):
+            lines += [f"let step = $drop + (v(taila) + v(tailb))/2 - {tail_levels[code]:.6f}",
+                      "set drop = $&step",
+                      "alterparam gate_drop = $drop", "reset",
+                      "alter vd dc = 0.4", "op"]
+        lines += [f'echo "c{code}_gate_drop = $drop"',
+                  "let tail = (v(taila) + v(tailb))/2",
+                  f'echo "c{code}_held_tail = $&tail"',
                   "let i0 = i(vsense)/2",
                   f'echo "c{code}_i0 = $&i0"']
 
-        # two points, the IF and the RF, in each held state
+        # In each held state: the port and the tail voltage driven from the
+        # pin, the tail voltage driven by a differential tail current, whose
+        # ratio is the input stage's Norton current into the tails, and the
+        # IF node driven by a differential current.
         for state, level in (("p", V_HELD), ("n", -V_HELD)):
             lines += [f"alter vd dc = {level}",
                       "alter @vrf[acmag] = 1", "alter @iinp[acmag] = 0", "alter @iinn[acmag] = 0",
                       f"ac lin 3 {model.F_IF} {model.F_RF}",
                       "let zin = v(rf)/((v(rf_src) - v(rf_ac))/50)",
-                      "let hnode = (v(ifp_i) - v(ifn_i))/v(rf)"]
-            lines += echoes(code, state, {"hnode_re": "real(hnode[{}])", "hnode_im": "imag(hnode[{}])",
+                      "let htail = (v(taila) - v(tailb))/v(rf)"]
+            lines += echoes(code, state, {"htail_re": "real(htail[{}])", "htail_im": "imag(htail[{}])",
                                           "rin": "real(zin[{}])"})
+            lines += ["alter @vrf[acmag] = 0", "alter @iina[acmag] = 0.5", "alter @iinb[acmag] = 0.5",
+                      "alter @iinb[acphase] = 180",
+                      f"ac lin 3 {model.F_IF} {model.F_RF}",
+                      "let ztail = v(taila) - v(tailb)"]
+            lines += echoes(code, state, {"ztail_re": "real(ztail[{}])", "ztail_im": "imag(ztail[{}])"})
+            lines += ["alter @iina[acmag] = 0", "alter @iinb[acmag] = 0", "alter @iinb[acphase] = 0"]
             lines += ["alter @vrf[acmag] = 0", "alter @iinp[acmag] = 0.5", "alter @iinn[acmag] = 0.5",
                       "alter @iinn[acphase] = 180",
                       f"ac lin 3 {model.F_IF} {model.F_RF}",
@@ -157,7 +216,7 @@ def held_control(codes):
                   "alter @iinn[acphase] = 0"]
 
         # switching law: gate sweep with a small tail imbalance of each sign
-        if code in LAW_CODES:
+        if code == COMPARE_CODE:
             for sign, label in ((1, "plus"), (-1, "minus")):
                 lines += [f"alter irf dc = {sign * IMBALANCE}",
                           f"dc vd {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
@@ -175,14 +234,29 @@ def held_control(codes):
     return "\n".join(lines)
 
 
-def lo_control():
-    return "\n".join([
-        "save v(lop_i) v(lon_i)",
-        f"tran 1p {LO_RECORD[1]} 0 2p",
-        "let gate = v(lop_i) - v(lon_i)",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata lo_gate.dat gate",
-    ])
+RUNNING_NODES = "v(ifp_i) v(ifn_i) v(if_p) v(if_n) v(lop_i) v(lon_i) v(taila) v(tailb) v(lo_p) v(lo_n)"
+
+
+def running_control(codes, feedthrough=False):
+    """The quad driven by lo_buffer, fed with TAIL_RF at F_RF, at each code.
+
+    With feedthrough, one more run at the compared code adds a DC tail
+    imbalance of TAIL_DC, for the LO feedthrough's sensitivity to it.
+    """
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    runs = [(code, f"running_c{code}") for code in codes]
+    if feedthrough:
+        runs.append((COMPARE_CODE, "imbalance"))
+    for code, name in runs:
+        lines += [f"alterparam code = {code}", "reset"]
+        if name == "imbalance":
+            lines += [f"alter @iina[sin] = [ {TAIL_DC / 2} {TAIL_RF / 2} {model.F_RF} ]",
+                      f"alter @iinb[sin] = [ {-TAIL_DC / 2} {-TAIL_RF / 2} {model.F_RF} ]"]
+        lines += [f"save {RUNNING_NODES}",
+                  f"tran 1p {WINDOW[1]} 0 4p",
+                  f"wrdata {name}.dat {RUNNING_NODES}",
+                  "destroy all"]
+    return "\n".join(lines)
 
 
 def read_columns(path, count):
@@ -198,61 +272,112 @@ def read_columns(path, count):
     return data.T
 
 
-def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES):
+def gate_record(t, gate):
+    """The last whole number of LO periods of the gate difference."""
+    periods = math.floor((t[-1] - WINDOW[0]) * model.F_LO)
+    if periods < 1:
+        raise RuntimeError("the running record holds no whole LO period")
+    start = t[-1] - periods / model.F_LO
+    grid = np.linspace(start, t[-1], 64 * periods + 1)
+    return grid, np.interp(grid, t, gate)
+
+
+def lo_feedthrough(record):
+    """LO fundamental at the IF output as [real, imaginary], and the LO pin amplitude."""
+    t, _, _, outp, outn, _, _, _, _, lo_p, lo_n = record
+    phasor = measure.tone(t, outp - outn, model.F_LO, *WINDOW)
+    return [float(phasor.real), float(phasor.imag), float(abs(measure.tone(t, lo_p - lo_n, model.F_LO, *WINDOW)))]
+
+
+def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedthrough=False):
     """Every block run of the model at one supply and temperature."""
     folder.mkdir(parents=True, exist_ok=True)
+    netlist = tail_netlist(netlist, folder)
 
+    # the quad driven by lo_buffer
+    running = folder / "running"
+    running.mkdir(exist_ok=True)
+    run_codes = [code for code in RUN_CODES if code in codes]
+    (running / "run.sp").write_text(deck(header, netlist, fixture(held=False), running_control(run_codes, feedthrough),
+                                         temp, vdd))
+    run_ngspice(running / "run.sp")
+    records = {code: read_columns(running / f"running_c{code}.dat", 11) for code in run_codes}
+    tail_run = {}
+    grid = np.linspace(*WINDOW, 8001)
+    for code, (t, *_, taila, tailb, _, _) in records.items():
+        tail_run[code] = float(np.mean(np.interp(grid, t, (taila + tailb) / 2)))
+    tail_levels = {code: float(np.interp(code, run_codes, [tail_run[c] for c in run_codes])) for code in codes}
+
+    # held states at the same tail level
     held = folder / "held"
     held.mkdir(exist_ok=True)
-    (held / "run.sp").write_text(deck(header, netlist, fixture(held=True), held_control(codes), temp, vdd))
+    (held / "run.sp").write_text(deck(header, netlist, fixture(held=True), held_control(codes, tail_levels),
+                                      temp, vdd))
     log = run_ngspice(held / "run.sp")
-
-    lo = folder / "lo"
-    lo.mkdir(exist_ok=True)
-    (lo / "run.sp").write_text(deck(header, netlist, fixture(held=False), lo_control(), temp, vdd))
-    run_ngspice(lo / "run.sp")
-    t, gate = read_columns(lo / "lo_gate.dat", 2)
-    keep = t >= LO_RECORD[0] - 1e-15
-    t, gate = t[keep], gate[keep]
 
     names = []
     for code in codes:
-        names.append(f"c{code}_i0")
+        names += [f"c{code}_i0", f"c{code}_gate_drop", f"c{code}_held_tail"]
         for state in ("p", "n"):
             for label in ("rf", "if"):
                 names += [f"c{code}_{state}_{label}_{q}" for q in
-                          ("hnode_re", "hnode_im", "rin", "znode_re", "znode_im", "aif")]
+                          ("htail_re", "htail_im", "rin", "ztail_re", "ztail_im", "znode_re", "znode_im", "aif")]
     values = figures(log, names)
 
-    # commutation at the swept codes, then against I0 for the rest
+    def value(code, state, label, quantity):
+        return values[f"c{code}_{state}_{label}_{quantity}"]
+
+    def phasor(code, state, label, quantity):
+        return complex(value(code, state, label, f"{quantity}_re"), value(code, state, label, f"{quantity}_im"))
+
     i0 = {code: values[f"c{code}_i0"] for code in codes}
-    swept = {}
-    for code in LAW_CODES:
-        vd, plus = read_columns(held / f"law_c{code}_plus.dat", 2)
-        _, minus = read_columns(held / f"law_c{code}_minus.dat", 2)
-        swept[code] = model.commutation(vd, model.switching_law(vd, plus, minus), t, gate)
-    currents = [i0[code] for code in LAW_CODES]
-    if np.any(np.diff(currents) <= 0):
-        raise RuntimeError(f"I0 does not rise over codes {LAW_CODES}: {currents}")
+    r_load = {code: np.mean([abs(phasor(code, s, "if", "znode")) for s in "pn"]) for code in codes}
+    a_if_held = {code: np.mean([value(code, s, "if", "aif") for s in "pn"]) for code in codes}
+
+    # commutation and the followers' gain with the quad running
+    swept, a_if_running, gates = {}, {}, {}
+    for code in run_codes:
+        t, ifp, ifn, outp, outn, lop, lon, _, _, lo_p, lo_n = records[code]
+        node = abs(measure.tone(t, ifp - ifn, model.F_IF, *WINDOW))
+        output = abs(measure.tone(t, outp - outn, model.F_IF, *WINDOW))
+        swept[code] = model.commutation_from_run(node, TAIL_RF, r_load[code])
+        a_if_running[code] = output / node
+        gates[code] = gate_record(t, lop - lon)
+    currents = [i0[code] for code in run_codes]
+    if len(run_codes) > 1 and np.any(np.diff(currents) <= 0):
+        raise RuntimeError(f"I0 does not rise over codes {run_codes}: {currents}")
 
     terms = {}
     for code in codes:
-        def value(state, label, quantity):
-            return values[f"c{code}_{state}_{label}_{quantity}"]
+        y_tail = np.mean([abs(phasor(code, s, "rf", "htail") / phasor(code, s, "rf", "ztail")) for s in "pn"])
+        r_in = np.mean([value(code, s, "rf", "rin") for s in "pn"])
+        commutation = float(np.interp(i0[code], currents, [swept[c] for c in run_codes]))
+        a_if = float(np.interp(i0[code], currents, [a_if_running[c] for c in run_codes]))
+        terms[code] = model.Terms(code, i0[code], r_in, y_tail, r_load[code], a_if, commutation)
 
-        def phasor(state, label, quantity):
-            return complex(value(state, label, f"{quantity}_re"), value(state, label, f"{quantity}_im"))
-
-        y_tail = np.mean([abs(phasor(s, "rf", "hnode") / phasor(s, "rf", "znode")) for s in "pn"])
-        r_in = np.mean([value(s, "rf", "rin") for s in "pn"])
-        r_load = np.mean([abs(phasor(s, "if", "znode")) for s in "pn"])
-        a_if = np.mean([value(s, "if", "aif") for s in "pn"])
-        commutation = float(np.interp(i0[code], currents, [swept[c] for c in LAW_CODES]))
-        terms[code] = model.Terms(code, i0[code], r_in, y_tail, r_load, a_if, commutation)
-
-    v_pin, v_if = read_columns(held / f"transfer_c{COMPARE_CODE}.dat", 3)[1:]
-    extras = {"series": model.transfer_fit(v_pin - np.median(v_pin), v_if).tolist(),
-              "commutation_swept": {str(code): swept[code] for code in LAW_CODES}}
+    for code in codes:
+        if abs(values[f"c{code}_held_tail"] - tail_levels[code]) > TAIL_TOLERANCE:
+            raise RuntimeError(f"code {code}: the held tails sit {values[f'c{code}_held_tail']:.4f} V, "
+                               f"not at the running level {tail_levels[code]:.4f} V")
+    extras = {"tail_running": {str(code): tail_run[code] for code in run_codes},
+              "gate_drop": {str(code): values[f"c{code}_gate_drop"] for code in codes},
+              "commutation_run": {str(code): swept[code] for code in run_codes},
+              "a_if_running": {str(code): a_if_running[code] for code in run_codes},
+              "a_if_held": {str(code): a_if_held[code] for code in codes}}
+    if COMPARE_CODE in run_codes:
+        extras["lo_if"] = lo_feedthrough(records[COMPARE_CODE])
+        if feedthrough:
+            shifted = lo_feedthrough(read_columns(running / "imbalance.dat", 11))
+            extras["lo_if_per_amp"] = [(shifted[0] - extras["lo_if"][0]) / TAIL_DC,
+                                       (shifted[1] - extras["lo_if"][1]) / TAIL_DC]
+    if COMPARE_CODE in codes:
+        vd, plus = read_columns(held / f"law_c{COMPARE_CODE}_plus.dat", 2)
+        _, minus = read_columns(held / f"law_c{COMPARE_CODE}_minus.dat", 2)
+        if COMPARE_CODE in gates:
+            extras["commutation_quasi_static"] = model.quasi_static_commutation(
+                vd, model.switching_law(vd, plus, minus), *gates[COMPARE_CODE])
+        v_pin, v_if = read_columns(held / f"transfer_c{COMPARE_CODE}.dat", 3)[1:]
+        extras["series"] = model.transfer_fit(v_pin - np.median(v_pin), v_if).tolist()
     return terms, extras
 
 
@@ -282,6 +407,12 @@ def main():
     print(f"commutation = {term.commutation:.4f}")
     print(f"r_load_ohm = {term.r_load:.2f}")
     print(f"a_if = {term.a_if:.4f}")
+    print(f"a_if_held = {extras['a_if_held'][str(COMPARE_CODE)]:.4f}")
+    print(f"commutation_quasi_static = {extras['commutation_quasi_static']:.4f}")
+    print(f"tail_running_v = {extras['tail_running'][str(COMPARE_CODE)]:.4f}")
+    print(f"gate_drop_mv = {1000 * extras['gate_drop'][str(COMPARE_CODE)]:.2f}")
+    lo_if = extras["lo_if"]
+    print(f"lo_if_isolation_db = {20 * math.log10(lo_if[2] / abs(complex(lo_if[0], lo_if[1]))):.3f}")
     series = extras["series"]
     print(f"iip3_series_dbm = {model.iip3_series_dbm(series):.3f}")
     for level in (-45, -40, -35, -30, -25, -20):

@@ -37,7 +37,7 @@ def test_square_gate_gives_unit_commutation():
     law = np.sign(vd)
     t = np.linspace(0, 2 / model.F_LO, 4001)
     gate = 0.4 * np.sign(np.cos(2 * np.pi * model.F_LO * t))
-    assert model.commutation(vd, law, t, gate) == pytest.approx(1.0, abs=2e-3)
+    assert model.quasi_static_commutation(vd, law, t, gate) == pytest.approx(1.0, abs=2e-3)
 
 
 def test_sine_gate_on_linear_law():
@@ -46,14 +46,14 @@ def test_sine_gate_on_linear_law():
     law = np.clip(vd / 0.2, -1, 1)
     t = np.linspace(0, 1 / model.F_LO, 2001)
     gate = 0.1 * np.cos(2 * np.pi * model.F_LO * t)
-    assert model.commutation(vd, law, t, gate) == pytest.approx(0.5 / (4 / math.pi), rel=1e-3)
+    assert model.quasi_static_commutation(vd, law, t, gate) == pytest.approx(0.5 / (4 / math.pi), rel=1e-3)
 
 
 def test_partial_period_fails():
     vd = np.linspace(-0.5, 0.5, 11)
     t = np.linspace(0, 0.6 / model.F_LO, 100)
     with pytest.raises(ValueError):
-        model.commutation(vd, np.sign(vd), t, np.zeros_like(t))
+        model.quasi_static_commutation(vd, np.sign(vd), t, np.zeros_like(t))
 
 
 def test_switching_law_sign_and_scale():
@@ -80,3 +80,17 @@ def test_iip3_of_a_known_series():
 def test_sweep_needs_every_code():
     with pytest.raises(ValueError):
         model.sweep({code: terms(code=code) for code in range(15)})
+
+
+def test_square_wave_quad_gives_unit_commutation():
+    # an ideal quad passes 2/pi of a 20 uA tail current into 330 ohm
+    node = (2 / math.pi) * 20e-6 * 330.0
+    assert model.commutation_from_run(node, 20e-6, 330.0) == pytest.approx(1.0)
+    assert model.commutation_from_run(0.8 * node, 20e-6, 330.0) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("node, tail, r_load", [(0.0, 20e-6, 330.0), (1e-3, float("nan"), 330.0),
+                                                (1e-3, 20e-6, -330.0)])
+def test_garbled_run_fails(node, tail, r_load):
+    with pytest.raises(ValueError):
+        model.commutation_from_run(node, tail, r_load)
