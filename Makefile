@@ -84,6 +84,8 @@ plots: window-sweep
 	$(PYTHON) tools/plots.py window build/signoff/window_sweep/spec/window_sweep doc/gain_window.png
 	$(PYTHON) tools/plots.py s11 build/signoff/plots/spec/s11 doc/s11.png
 	$(PYTHON) tools/plots.py if build/signoff/plots/spec/if_bandwidth doc/if_response.png
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/signoff/model_sweep
+	$(PYTHON) tools/plots.py code build/signoff/model_sweep/spec/model doc/gain_code.png
 
 clean:
 	rm -rf build

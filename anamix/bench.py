@@ -15,6 +15,7 @@ TOP = ROOT / "cells" / "anamix.spice"
 
 F_LO = 2.40e9
 SETTLE = 10e-9
+I0_MEAN = 10e-9                # averaging window of the supply runs of I0, s
 
 
 def dbm_to_emf(power_dbm, r_source=50.0):
@@ -81,6 +82,21 @@ class Testbench:
         path.write_text(deck_text)
         self.runs += 1
         return folder, run_ngspice(path)
+
+    def i0_ma(self, name, code, vdd=None, window=(SETTLE, SETTLE + I0_MEAN)):
+        """Mean M5 current in mA under the running LO, from a short transient."""
+        m5 = core_probes(self.netlist.read_text())["m5"]
+        sign = "-" if m5.reversed else ""
+        start, stop = window
+        control = (".control\n"
+                   f"save {m5('id')}\n"
+                   f"tran 1p {stop} 0 4p\n"
+                   f"meas tran id_m5 avg {m5('id')} from={start} to={stop}\n"
+                   f"let i0_ma = 1000*{sign}{m5.fingers}*id_m5\n"
+                   'echo "i0_ma = $&i0_ma"\n'
+                   ".endc\n.end")
+        _, log = self.run(self.deck(control, {"code": code}, vdd=vdd), name)
+        return figures(log, ["i0_ma"])["i0_ma"]
 
     def capture(self, name, stop, params=None, tones=None, temp=None, vdd=None):
         """Transient of the IF pins and RF pin; returns t and the named vectors."""

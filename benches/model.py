@@ -30,7 +30,6 @@ TRANSFER = (-0.8e-3, 0.8e-3, 0.1e-3)   # DC current into the RF pin, A
 TAIL_RF = 20e-6                 # differential tail current of the running quad, A
 TAIL_DC = 10e-6                 # DC tail imbalance for the LO feedthrough's sensitivity, A
 WINDOW = (10e-9, 30e-9)         # one IF period after the LO buffer settles
-LEVEL_STEPS = 5                 # steps of the held gates onto the running tail level
 TAIL_TOLERANCE = 2e-3           # held tail level against the running mean, V
 
 
@@ -163,55 +162,60 @@ def echoes(code, state, expressions):
 
 
 def held_control(codes, tail_levels):
-    """Held states with the tails at the running quad's mean level.
+    """The held quad with its tails at the running quad's mean level.
 
     With the on gate at VDD + V_HELD/2 the tails sit higher than under the
     real LO, whose gates spend part of each period below their peak; M5 and
     M8 then see more drain voltage than they do in use. The gates are moved
     down until the tails' mean matches tail_levels[code], the mean of the
-    running quad at that code, in LEVEL_STEPS steps of the tail's own error.
+    running quad at that code: one step of the tail's own error, then one
+    secant step on the slope that the first step showed.
+
+    The quad is held in one state, M1 and M4 on; the other is its mirror.
     """
     lines = ["set wr_singlescale", "set wr_vecnames"]
     for code in codes:
+        target = f"{tail_levels[code]:.6f}"
+        # each op opens a new plot, so levels are carried in variables
         lines += [f"alterparam code = {code}", "alterparam gate_drop = 0", "reset",
-                  "alter vd dc = 0.4", "op", "set drop = 0"]
-        # each op opens a new plot, so the drop is carried in a variable
-        for _ in range(LEVEL_STEPS):
-            lines += [f"let step = $drop + (v(taila) + v(tailb))/2 - {tail_levels[code]:.6f}",
-                      "set drop = $&step",
-                      "alterparam gate_drop = $drop", "reset",
-                      "alter vd dc = 0.4", "op"]
-        lines += [f'echo "c{code}_gate_drop = $drop"',
+                  f"alter vd dc = {V_HELD}", "op",
+                  "let level = (v(taila) + v(tailb))/2", "set level0 = $&level",
+                  f"let step = level - {target}", "set drop1 = $&step",
+                  "alterparam gate_drop = $drop1", "reset", f"alter vd dc = {V_HELD}", "op",
+                  "let level = (v(taila) + v(tailb))/2",
+                  "let slope = ($level0 - level)/$drop1",
+                  f"let step = $drop1 + (level - {target})/slope", "set drop = $&step",
+                  "alterparam gate_drop = $drop", "reset", f"alter vd dc = {V_HELD}", "op",
+                  f'echo "c{code}_gate_drop = $drop"',
                   "let tail = (v(taila) + v(tailb))/2",
                   f'echo "c{code}_held_tail = $&tail"',
                   "let i0 = i(vsense)/2",
                   f'echo "c{code}_i0 = $&i0"']
 
-        # In each held state: the port and the tail voltage driven from the
-        # pin, the tail voltage driven by a differential tail current, whose
-        # ratio is the input stage's Norton current into the tails, and the
-        # IF node driven by a differential current.
-        for state, level in (("p", V_HELD), ("n", -V_HELD)):
-            lines += [f"alter vd dc = {level}",
-                      "alter @vrf[acmag] = 1", "alter @iinp[acmag] = 0", "alter @iinn[acmag] = 0",
-                      f"ac lin 3 {model.F_IF} {model.F_RF}",
-                      "let zin = v(rf)/((v(rf_src) - v(rf_ac))/50)",
-                      "let htail = (v(taila) - v(tailb))/v(rf)"]
-            lines += echoes(code, state, {"htail_re": "real(htail[{}])", "htail_im": "imag(htail[{}])",
-                                          "rin": "real(zin[{}])"})
-            lines += ["alter @vrf[acmag] = 0", "alter @iina[acmag] = 0.5", "alter @iinb[acmag] = 0.5",
-                      "alter @iinb[acphase] = 180",
-                      f"ac lin 3 {model.F_IF} {model.F_RF}",
-                      "let ztail = v(taila) - v(tailb)"]
-            lines += echoes(code, state, {"ztail_re": "real(ztail[{}])", "ztail_im": "imag(ztail[{}])"})
-            lines += ["alter @iina[acmag] = 0", "alter @iinb[acmag] = 0", "alter @iinb[acphase] = 0"]
-            lines += ["alter @vrf[acmag] = 0", "alter @iinp[acmag] = 0.5", "alter @iinn[acmag] = 0.5",
-                      "alter @iinn[acphase] = 180",
-                      f"ac lin 3 {model.F_IF} {model.F_RF}",
-                      "let znode = v(ifp_i) - v(ifn_i)",
-                      "let aif = abs((v(if_p) - v(if_n))/znode)"]
-            lines += echoes(code, state, {"znode_re": "real(znode[{}])", "znode_im": "imag(znode[{}])",
-                                          "aif": "aif[{}]"})
+        # the port and the tail voltage driven from the pin, the tail voltage
+        # driven by a differential tail current, whose ratio is the input
+        # stage's Norton current into the tails, and the IF node driven by a
+        # differential current
+        state = "p"
+        lines += ["alter @vrf[acmag] = 1", "alter @iinp[acmag] = 0", "alter @iinn[acmag] = 0",
+                  f"ac lin 3 {model.F_IF} {model.F_RF}",
+                  "let zin = v(rf)/((v(rf_src) - v(rf_ac))/50)",
+                  "let htail = (v(taila) - v(tailb))/v(rf)"]
+        lines += echoes(code, state, {"htail_re": "real(htail[{}])", "htail_im": "imag(htail[{}])",
+                                      "rin": "real(zin[{}])"})
+        lines += ["alter @vrf[acmag] = 0", "alter @iina[acmag] = 0.5", "alter @iinb[acmag] = 0.5",
+                  "alter @iinb[acphase] = 180",
+                  f"ac lin 3 {model.F_IF} {model.F_RF}",
+                  "let ztail = v(taila) - v(tailb)"]
+        lines += echoes(code, state, {"ztail_re": "real(ztail[{}])", "ztail_im": "imag(ztail[{}])"})
+        lines += ["alter @iina[acmag] = 0", "alter @iinb[acmag] = 0", "alter @iinb[acphase] = 0"]
+        lines += ["alter @vrf[acmag] = 0", "alter @iinp[acmag] = 0.5", "alter @iinn[acmag] = 0.5",
+                  "alter @iinn[acphase] = 180",
+                  f"ac lin 3 {model.F_IF} {model.F_RF}",
+                  "let znode = v(ifp_i) - v(ifn_i)",
+                  "let aif = abs((v(if_p) - v(if_n))/znode)"]
+        lines += echoes(code, state, {"znode_re": "real(znode[{}])", "znode_im": "imag(znode[{}])",
+                                      "aif": "aif[{}]"})
         lines += ["alter @vrf[acmag] = 1", "alter @iinp[acmag] = 0", "alter @iinn[acmag] = 0",
                   "alter @iinn[acphase] = 0"]
 
@@ -318,10 +322,9 @@ def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedth
     names = []
     for code in codes:
         names += [f"c{code}_i0", f"c{code}_gate_drop", f"c{code}_held_tail"]
-        for state in ("p", "n"):
-            for label in ("rf", "if"):
-                names += [f"c{code}_{state}_{label}_{q}" for q in
-                          ("htail_re", "htail_im", "rin", "ztail_re", "ztail_im", "znode_re", "znode_im", "aif")]
+        for label in ("rf", "if"):
+            names += [f"c{code}_p_{label}_{q}" for q in
+                      ("htail_re", "htail_im", "rin", "ztail_re", "ztail_im", "znode_re", "znode_im", "aif")]
     values = figures(log, names)
 
     def value(code, state, label, quantity):
@@ -331,8 +334,8 @@ def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedth
         return complex(value(code, state, label, f"{quantity}_re"), value(code, state, label, f"{quantity}_im"))
 
     i0 = {code: values[f"c{code}_i0"] for code in codes}
-    r_load = {code: np.mean([abs(phasor(code, s, "if", "znode")) for s in "pn"]) for code in codes}
-    a_if_held = {code: np.mean([value(code, s, "if", "aif") for s in "pn"]) for code in codes}
+    r_load = {code: abs(phasor(code, "p", "if", "znode")) for code in codes}
+    a_if_held = {code: value(code, "p", "if", "aif") for code in codes}
 
     # commutation and the followers' gain with the quad running
     swept, a_if_running, gates = {}, {}, {}
@@ -349,8 +352,8 @@ def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedth
 
     terms = {}
     for code in codes:
-        y_tail = np.mean([abs(phasor(code, s, "rf", "htail") / phasor(code, s, "rf", "ztail")) for s in "pn"])
-        r_in = np.mean([value(code, s, "rf", "rin") for s in "pn"])
+        y_tail = abs(phasor(code, "p", "rf", "htail") / phasor(code, "p", "rf", "ztail"))
+        r_in = value(code, "p", "rf", "rin")
         commutation = float(np.interp(i0[code], currents, [swept[c] for c in run_codes]))
         a_if = float(np.interp(i0[code], currents, [a_if_running[c] for c in run_codes]))
         terms[code] = model.Terms(code, i0[code], r_in, y_tail, r_load[code], a_if, commutation)

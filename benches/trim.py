@@ -24,11 +24,7 @@ def main():
     print(f"gain_db = {mix_figures(folder)['gain_db']:.4f}")
 
     # I0 at the picked code over the supply range, at the corner's temperature
-    i0 = {}
-    for vdd in SUPPLY_RANGE:
-        _, log = testbench.mix(f"supply_{vdd}", trim.code, vdd=vdd, headroom=True)
-        i0[vdd] = figures(log, ["i0_ma"])["i0_ma"]
-    low, high = (i0[vdd] for vdd in SUPPLY_RANGE)
+    low, high = (testbench.i0_ma(f"supply_{vdd}", trim.code, vdd=vdd) for vdd in SUPPLY_RANGE)
     print(f"i0_supply_pct = {100 * (high / low - 1):.3f}")
 
 

@@ -250,7 +250,7 @@ def plot_if(bench_folder, out):
 # gain against code
 # ----------------------------------------------------------------------------
 
-def plot_gain_against_code(sweeps, out, source="model"):
+def plot_gain_against_code(sweeps, out, source="model", measured=None):
     """Gain against trim code, one line for each corner of {corner: [16 gains]}."""
     if not sweeps:
         raise ValueError("no sweeps to plot")
@@ -263,17 +263,36 @@ def plot_gain_against_code(sweeps, out, source="model"):
     figure, axes = new_figure("Conversion gain against trim code", "Trim code", "Conversion gain (dB)")
     for corner, gains in sweeps.items():
         axes.plot(range(CODES), gains, marker="o", markersize=3, color=COLORS.get(corner), label=corner)
+        if measured and corner in measured:
+            axes.plot([5], [measured[corner]], marker="s", markersize=6, linestyle="none",
+                      color=COLORS.get(corner), markerfacecolor="none")
     axes.set_xticks(range(0, CODES, 3))
     axes.legend(fontsize=7)
     figure.text(0.01, 0.01, source, fontsize=7, color="0.3")
     save(figure, out)
 
 
+def plot_code(bench_folder, out):
+    """The model bench's 16-code sweep at each corner, with the transistors at code 5."""
+    folders = corners(bench_folder, "command.log")
+    kind = netlist_kind(folders)
+    sweeps, measured = {}, {}
+    for folder in folders:
+        values = figures(folder / "command.log")
+        missing = [code for code in range(CODES) if f"code{code}_gain_db" not in values]
+        if missing or "transistor_gain_db" not in values:
+            raise ValueError(f"{folder}/command.log lacks the gain of codes {missing} or of the transistors")
+        sweeps[folder.name] = [values[f"code{code}_gain_db"] for code in range(CODES)]
+        measured[folder.name] = values["transistor_gain_db"]
+    plot_gain_against_code(sweeps, out, f"Run folder {Path(bench_folder)}, model from block runs, {kind}; "
+                                        "squares: whole circuit at code 5", measured)
+
+
 # ----------------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------------
 
-PLOTS = {"window": plot_window, "s11": plot_s11, "if": plot_if}
+PLOTS = {"window": plot_window, "s11": plot_s11, "if": plot_if, "code": plot_code}
 
 
 def main(argv=None):
