@@ -57,34 +57,58 @@ IF load         1 pF in parallel with 10 kohm on each output
 
 The table gives the worst figure over the sign-off corners (tt 1.8 V 27 C;
 ss 1.62 V 85 C and -20 C with high resistors; ff 1.98 V -20 C with low
-resistors) from `signoff run signoff/anamix.toml`, with the core extracted
-(capacitance only) and lo_buffer, if_buffer and trim_bias as schematics. Rows
-judged on the schematic core are marked.
+resistors), with the core extracted (capacitance only) and lo_buffer,
+if_buffer and trim_bias as schematics. The figures come from
+`signoff run signoff/anamix.toml` in CI, except the model's agreement and the
+noise figure, which come from `signoff sim signoff/anamix.toml model` and
+`noise` at the four corners with the same benches.
 
-======================== =========== ================== ============= ======
-Row                      Limit       Worst (corner)     Typical (tt)  Status
-======================== =========== ================== ============= ======
-Conversion gain          >= 8 dB     8.36 dB (ss_hot)   9.46 dB       met
-Trimmed gain window      9.5 +- 1 dB 8.36 to 11.15 dB   8.77 to 9.89  missed
-S11, 0.4 to 2.5 GHz      <= -9 dB    -11.90 dB (ff_cold) -14.46 dB    met
-IIP3, -30 dBm per tone   >= -10 dBm  -2.80 dBm (ss_cold) -1.39 dBm    met
-IF 3 dB bandwidth        >= 200 MHz  734 MHz (ss_hot)   903 MHz       met
-Low-voltage yield        >= 7 dB     8.21 dB            (ss_hot only) met
-Supply current, code 15  <= 13 mA    7.20 mA            7.20 mA       met
-DSB noise figure (est.)  <= 14 dB    15.71 dB (ff_cold) 14.69 dB      stretch, missed
-LO-IF isolation, samples >= 40 dB    34.75 dB           43.98 dB nominal stretch, missed
-======================== =========== ================== ============= ======
+======================== =========== =================== ============= ==============
+Row                      Limit       Worst (corner)      Typical (tt)  Status
+======================== =========== =================== ============= ==============
+Conversion gain          >= 8 dB     8.36 dB (ss_hot)    9.46 dB       met
+Trimmed gain window      9.5 +- 1 dB 8.36 to 11.15 dB    8.77 to 9.89  missed
+S11, 0.4 to 2.5 GHz      <= -9 dB    -11.90 dB (ff_cold) -14.46 dB     met
+IIP3, -30 dBm per tone   >= -10 dBm  -2.80 dBm (ss_cold) -1.39 dBm     met
+IF 3 dB bandwidth        >= 200 MHz  734 MHz (ss_hot)    903 MHz       met
+Low-voltage yield        >= 7 dB     8.27 dB (sample 5)  (ss_hot only) met
+Supply current, code 15  <= 13 mA    7.20 mA             7.20 mA       met
+Gain at code 5           >= 8 dB     9.67 dB             9.67 dB       met
+Gain at code 5, corners  >= 6 dB     8.95 dB (ss_hot)    9.67 dB       met
+VB loop phase margin     >= 45 deg   none at code 15, ss 63.8 deg      missed
+Bias start-up            +- 2 %      0.00 %              0.00 %        met
+Model against circuit    <= 0.5 dB   0.28 dB (ss_cold)   0.08 dB       met
+DSB noise figure (est.)  <= 14 dB    14.71 dB (ss_hot)   13.76 dB      stretch, missed
+LO-IF isolation, samples >= 40 dB    34.75 dB (sample 8) 43.98 dB      stretch, missed
+======================== =========== =================== ============= ==============
 
-The noise figure is an estimate from .noise with the quad held in its two
-states, because ngspice has no periodic noise analysis.
+The gain rows read the differential IF amplitude over the RF pin amplitude.
+The low-voltage yield row holds each of the ten fixed-seed mismatch samples,
+trimmed at 27 C and 1.8 V, at 1.62 V, slow silicon and 85 C; the model's
+Monte Carlo of section 6 carries it further. The project's own rows from the
+design review (headroom, regulation, supply dependence, offsets, settling,
+trim range and step, LO loop) are in signoff/anamix.toml, and those not met
+are listed in section 9.
+
+The noise figure is an estimate from .noise, because ngspice has no periodic
+noise analysis. The noise of the input stage and of the bias network is taken
+at the two sidebands (2.35 and 2.45 GHz) and, at one ninth of the weight, at
+the bands around three times the LO, because the running quad chops the bias
+network's low-frequency noise away from the IF. The noise of the quad, the
+loads, the followers and the LO buffer is taken at 50 MHz from held quad
+states, including states within the LO transition, each weighted by the time
+the LO spends there. At tt the estimate is 13.76 dB with and without the bias
+network's noise (its share is 0.015 %), against 14.69 dB from the first
+version's held-state estimate, which counted 17.8 % from the bias network.
 
 The IM3 products do not grow at 3 dB/dB. Over -45 to -30 dBm per tone the
 fitted slopes are 2.2 to 2.8 (`make im3-slope`, tt, ff_cold and ss_cold,
 extracted core), and the IIP3 read at -45 dBm is 4 to 6 dB lower than at
 -30 dBm (worst -7.75 dBm, ff_cold, lower product). The two-tone plan places the
 f2 - f1 beat on the lower IM3 product and twice the first IF tone on the upper
-one, so second-order products can reach both bins. The model's quasi-static
-IIP3 of the held input stage is 4.3 dBm at tt.
+one, so second-order products can reach both bins. The model's IIP3 from the
+held input stage's static transfer is 4.6 dBm at tt, so the input stage's own
+third-order term does not set the measured IIP3.
 
 5 Trim
 ------
@@ -114,18 +138,51 @@ trims to 8.81 dB with a tester error of 0.78 dB.
 6 Model
 -------
 
-anamix/model.py computes G = Gin x Tail x (2/pi) x Commutation x R_L x A_if
-from block runs made by the model bench at the corner in question. Gin and
-Tail come from the core with the quad held (.ac at 2.45 GHz), R_L and A_if from
-a differential current injected at the IF nodes (.ac at 50 MHz), I0 from the
-core's supply current at each code, and Commutation from the quad's DC
-switching law applied to the LO waveform at the quad gates from a transient of
-lo_buffer into the core. At tt (`make model`, extracted core) the terms at code
-5 are R_in 40.2 ohm, Tail 0.726, Commutation 0.959, R_L 333.9 ohm and A_if
-0.968. The model gives 11.04 dB against 9.67 dB from the transistors, an error
-of 1.36 dB against the 0.5 dB of the specification. The quasi-static
-commutation leaves out the tail dynamics within the LO transitions, which is
-the likely cause and is not yet shown.
+anamix/model.py computes the conversion gain from the RF pin to the IF pins as
+
+   G = Gin x Tail x (2/pi) x Commutation x R_L x A_if
+
+from block runs that the model bench makes at the corner in question, with
+the core extracted. Gin is 1/R_in of the RF port. Tail is the share of the
+port current that the input stage delivers into the quad's tails as a
+Norton current, from two held .ac runs at 2.45 GHz (the tail voltage driven
+from the pin over the tail voltage driven by a differential tail current).
+R_L is the differential IF node impedance at 50 MHz. Commutation and A_if
+come from a transient in which lo_buffer drives the quad while a known 20 uA
+differential current at 2.45 GHz is fed into the tails: Commutation is the IF
+node amplitude over (2/pi) x 20 uA x R_L, and A_if the IF output over the IF
+node. The held quad's gates are lowered until its tails stand at the running
+quad's mean level, so that the input stage sees its drain voltage in use. The
+terms at code 5 and the model's error against the whole circuit at code 5 are
+given in the table below (`signoff sim signoff/anamix.toml model` at each
+corner).
+
+======== ====== ===== =========== ======= ===== ========= ============ =====
+Corner   R_in   Tail  Commutation R_L     A_if  Model     Transistors  Error
+======== ====== ===== =========== ======= ===== ========= ============ =====
+tt       40.4   0.771 0.826       333.9   0.918 9.75 dB   9.67 dB      0.08
+ss_hot   45.6   0.736 0.782       387.2   0.921 9.14 dB   8.95 dB      0.19
+ss_cold  43.2   0.752 0.834       372.3   0.918 9.99 dB   9.71 dB      0.28
+ff_cold  34.6   0.827 0.843       282.5   0.918 10.44 dB  10.39 dB     0.05
+======== ====== ===== =========== ======= ===== ========= ============ =====
+
+R_in and R_L are in ohm and the error in dB. The quad's DC switching law over
+the same gate waveform gives a quasi-static commutation of 0.94 to 0.98; the
+running quad passes 0.83 to 0.86 of that, because its tail and gate
+capacitances charge within each LO transition. The held followers give an
+A_if of 0.963 to 0.970; with the quad running they lose about 5 % more, because
+they mix the sum product at 4.85 GHz with the common-mode ripple at twice the
+LO on the IF nodes back to the IF. doc/gain_code.png shows the model's
+16-code sweep at each corner.
+
+The same bench reads the LO feedthrough at the IF with no mismatch (43.7 dB
+isolation at tt, 41.3 dB at ss_hot, 37.2 dB at ss_cold and 43.1 dB at
+ff_cold) and the third-order term of the held input stage's static transfer.
+
+6.1 Monte Carlo
+~~~~~~~~~~~~~~~
+
+MONTE_CARLO
 
 7 Drawn core
 ------------
@@ -138,10 +195,13 @@ doc/mixer_core_layout.png.
 8 Plots
 -------
 
-The plots are made by tools/plots.py from the runs named in their captions:
+The plots are made by tools/plots.py from the runs named in their captions,
+each with the extracted core: doc/gain_code.png (the model's gain against trim
+code at each corner, with the whole circuit at code 5, `make plots`),
 doc/gain_window.png (trimmed gain against temperature at 1.62 and 1.98 V,
 `make window-sweep`), doc/s11.png (S11 against frequency) and
-doc/if_response.png (IF response), each with the extracted core.
+doc/if_response.png (IF response). doc/mixer_core_layout.png is the drawn
+core, rendered by `make layout-png`.
 
 9 Known limits
 --------------

@@ -927,3 +927,33 @@ XMSU, which flows into XMR1 and rises 5.5 % with VDD: at L = 4 um in place of
 10 %, so the change was not kept. The rest is the drain of XMR2, which moves
 3.8 mV. At ss with low resistors and -20 C, I0 at 1.62 V is held by VB at
 VDD and rises 8.3 % at 1.98 V.
+
+12 Gain model
+=============
+
+The first model took every term from a held quad and the commutation from
+the quad's DC switching law over the gate waveform. It read 1.36 to 1.59 dB
+above the transistors at every corner, a near-constant factor of 0.84
+(attempt 1 under ``doc/attempts``). A schematic run with zero-volt probes
+between the input stage and the quad split the factor in two. The running
+quad passes less of its tail current to the IF than its DC law says (0.92),
+because the tail and gate capacitances charge within each LO transition.
+The followers lose 4 % of the IF when the quad runs (0.93 against 0.97),
+because they mix the sum product at 4.85 GHz with the 34 mV of 2 LO
+common-mode ripple on the IF nodes back to 50 MHz. A 50 MHz current
+injected at the IF nodes with the LO running saw the held gain.
+
+The model bench now brings the core's tails out as ports of a copy of the
+netlist and runs the quad from lo_buffer with a known 20 uA differential
+current at 2.45 GHz in the tails. Commutation and A_if come from that
+transient, and Tail is the input stage's Norton current into the tails. The
+held states sit about 55 mV lower at the gates than VDD + 0.2 V, so that the
+tails stand at the running quad's mean and M5 and M8 see their drain voltage
+in use. The bench first used five fixed steps of the tail's own error; at
+ss_hot, code 14, three of them left the tails 1.2 mV off and the bench
+stopped, so it now takes one such step and one secant step.
+
+The ngspice runs of a scratch copy first gave 9.90 dB for the whole circuit
+at tt, 0.5 dB below the bench. The scratch runs lacked the .spiceinit of
+sign-off, whose ngbehavior=hsa changes the kit's device parameters; with it
+the copy gave 10.41 dB (schematic core) and the bench's terms 10.43 dB.

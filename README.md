@@ -120,17 +120,20 @@ make setup test     # pytest, then signoff run on every configuration
 `cells/layout/mixer_core.py`; `make test` draws it first. `make layout-png`
 renders the committed layout picture through KLayout's Python.
 
-The run plants two faults in copies of the project: M7 with half the
+The run plants three faults in copies of the project. M7 with half the
 fingers of M6, in the schematic and the layout alike, must fail
-function_typical, and M5 drawn without its deep n-well must fail LVS on
-mixer_core. It also rebuilds the characterised port factor table from the
+function_typical. RL1 and RL2 at half their length, in both again, must move
+the model's gain below model_gain_typical and fail function_typical. M5
+drawn without its deep n-well must fail LVS on mixer_core. It also rebuilds the characterised port factor table from the
 schematic (`make port-table-built`) and compares it with the committed
 `anamix/port_factor_tt.csv`.
 
 Design runs outside CI are `make sweep` (gain against code), `make gmid` (the
 gm/ID tables) and `make port-table` (the characterised port factor that the
 trim uses, to be regenerated after any change to the input stage or the
-bias).
+bias). The datasheet's own runs are `make production-trim`, `make im3-slope`,
+`make window-sweep`, `make model-yield` (the model's Monte Carlo yield and LO
+feedthrough) and `make plots`; the datasheet names the run behind each figure.
 
 ## 4 Layout of the repository
 
