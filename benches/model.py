@@ -78,9 +78,9 @@ def fixture(held):
 
     The core draws its supply through VSENSE so that its current, 2 I0, is
     read directly, and its tails are pins of the fixture so that a known
-    differential current can be fed into them. With held, lo_buffer is left
-    out and the quad gates are driven from the bench through 50 ohm at VDD
-    plus and minus vd/2. Without it, the real LO drive runs the quad and the
+    differential current can be fed into them. With held, lo_buffer drives
+    two open nets and the quad gates are driven from the bench through 50 ohm
+    at VDD plus and minus vd/2. Without it, the real LO drive runs the quad and the
     RF pin is terminated in the source's 50 ohm.
     """
     cards = []
@@ -88,7 +88,8 @@ def fixture(held):
         words = card.split()
         name = words[0].lower()
         if name == "xlo" and held:
-            continue
+            # kept, so that every instance draws the same mismatch as in the running fixture
+            words = [{"lop_i": "lop_held", "lon_i": "lon_held"}.get(w, w) for w in words]
         if name == "xcore":
             words = [("vdd_core" if w == "vdd" else w) for w in words]
             words = words[:-1] + ["taila", "tailb", words[-1]]

@@ -957,3 +957,13 @@ The ngspice runs of a scratch copy first gave 9.90 dB for the whole circuit
 at tt, 0.5 dB below the bench. The scratch runs lacked the .spiceinit of
 sign-off, whose ngbehavior=hsa changes the kit's device parameters; with it
 the copy gave 10.41 dB (schematic core) and the bench's terms 10.43 dB.
+
+The first Monte Carlo of the model (``make model-yield``) took its held runs
+from a fixture without lo_buffer, while the running fixture kept it. The
+kit's mismatch is drawn instance by instance in netlist order, so the
+instances after lo_buffer (if_buffer and trim_bias) drew other values in the
+held runs: for ss_hot sample 1, NB_IF read 0.76058 V in the held fixture
+against 0.76013 V in the running one. The held fixture now keeps lo_buffer
+with its outputs on two open nets. Both fixtures, and the mix fixture of the
+other benches, then read the same bias voltages to ten digits, so sample N of
+the model is the chip of sample N of the trim bench.

@@ -171,5 +171,8 @@ fails but a margin used by other findings is lost.
      - The input stage's noise is taken from .noise at the two sidebands
        (and the third-harmonic bands at one ninth of the weight), and the
        quad's, the loads' and the followers' from held states at 50 MHz.
-     - not built yet: the noise estimate of the model, with and without the
-       bias network's noise at tt; listed in ``signoff/pending``.
+     - noise bench (row noise_figure, stretch): nf_dsb_db beside the first
+       version's nf_held_dsb_db and, at every corner, the estimate without
+       the bias network's noise (13.76 dB with and without it at tt, where
+       the old held-state estimate counted 17.8 % from the bias network);
+       ``tests/test_noise.py``.
