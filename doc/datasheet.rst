@@ -182,7 +182,56 @@ ff_cold) and the third-order term of the held input stage's static transfer.
 6.1 Monte Carlo
 ~~~~~~~~~~~~~~~
 
-MONTE_CARLO
+The model carries the low-voltage yield and the LO feedthrough over mismatch
+further than the ten fixed-seed samples of sign-off (`make model-yield`,
+extracted core, results in doc/model_yield.csv). The model_yield bench makes
+the model's block runs on each of the ten mismatch samples twice, at the
+tester's 27 C and 1.8 V and at the corner's own supply and temperature.
+tools/model_yield.py then draws 2000 parts, each the mean of the samples' log
+terms plus a Gaussian combination of their deviations, so every term keeps
+the correlation across codes and conditions that the samples show. Each part
+is trimmed by the production procedure on the model's tester reading, and its
+gain in use is read at the picked code. With ten samples the covariance has
+rank nine at most, and its scale is known only as well as a ten-sample
+estimate allows.
+
+Every run of a sample draws the same mismatch (the fixtures keep every
+instance in the same order), so sample N of the model is the chip of sample N
+of the trim and mix benches. The table below compares them.
+
+============================== ============================== ===========================
+Figure                         Model                          Transistors (CI, same chips)
+============================== ============================== ===========================
+Trimmed gain, ss_hot, samples  8.44 to 8.96 dB, sigma 0.13    8.27 to 8.79 dB
+Picked code, ss_hot, samples   same as the transistors or one  0 to 6, sample 7 out of
+                               above; sample 7 out of range    range
+LO-IF isolation, tt, samples   34.58 to 46.22 dB              34.75 to 46.80 dB
+============================== ============================== ===========================
+
+On the same sample the model reads the trimmed gain 0.13 to 0.39 dB above the
+transistors, in line with its 0.19 dB error at ss_hot, and the isolation
+within 0.6 dB of the mix bench.
+
+The Monte Carlo of 2000 parts at ss_hot (1.62 V, 85 C, trimmed at 27 C and
+1.8 V) gives the figures below.
+
+============================================ ==================
+Figure                                       Model, 2000 parts
+============================================ ==================
+Trimmed gain, mean and sigma                 8.72 dB, 0.18 dB
+Trimmed gain, lowest and highest             8.38 dB, 10.06 dB
+Parts at 7 dB or more (low-voltage yield)    100 %
+Parts within 8.5 to 10.5 dB                  96.5 %
+Parts out of the trim range                  9.3 %
+============================================ ==================
+
+The LO feedthrough is modelled as its value with no mismatch plus its
+sensitivity to a DC imbalance of the tail currents, which the bench measures
+with a 10 uA imbalance, times an equivalent imbalance. Each sample's own
+feedthrough at tt fits such an imbalance with 0.6 % of its deviation left
+over; the samples give a spread of 22.8 uA. Over 2000 parts the isolation at
+tt has a median of 41.9 dB and a first percentile of 33.9 dB, and 67.9 % of
+the parts reach 40 dB.
 
 7 Drawn core
 ------------
@@ -206,9 +255,40 @@ core, rendered by `make layout-png`.
 9 Known limits
 --------------
 
-Every row that is not met is listed with its best figure in signoff/pending,
-which every CI run prints. The main ones are the trimmed gain window at ss and
-ff (the IF-only trim is 0.44 to 0.57 dB off at the resistor corners, and the
-gain falls 0.7 to 2.0 dB from -20 to 85 C), the model's agreement, the VB loop
-at code 15 on slow silicon at 1.62 V, where VB reaches VDD, and the headroom of
-M5 there.
+Every row that is not met is listed with its best figure and reason in
+signoff/pending, which every CI run prints. They are summarised below, with
+the records of the attempts made at each under doc/attempts. Figures are from
+the extracted core unless the record says otherwise.
+
+============================ =========================== ===================================== ========
+Row                          Worst figure (limit)        Reason                                Attempts
+============================ =========================== ===================================== ========
+trimmed_gain_window          8.36 dB ss_hot, 11.15 dB    IF-only trim 0.4 to 0.6 dB off at the 5
+                             ff_cold (8.5 to 10.5 dB)    resistor corners, gain falls 0.7 to
+                                                         2.0 dB from -20 to 85 C
+vb_loop_stability            no crossing at code 15, ss  VB reaches VDD at 1.62 V, slow         2
+                             (45 deg)                    silicon
+headroom_m5                  21.7 mV ss_cold (50 mV)     same stack as VB                      2
+i0_supply                    +1.03 % ff_cold (1 %)       DAC current rises with supply         see
+                                                                                               pending
+crossing rows at             branch -2.39 %, M5 -26.7    VB at VDD at 1.62 V, -20 C            2
+ss_lv_cold_lr                mV, M8 49.5 mV, no loop
+                             crossing
+crossing_margin_quad         21.5 mV ff_hv_hot_lr        M5 and quad share about 93 mV         none
+crossing_gain                7.60 dB ff_lv_hot_hr        gain falls 1.5 dB from 27 to 85 C     none
+                                                         at ff
+crossing_i0_supply           +8.28 % ss_lv_cold_lr,      VB at VDD; the reference's own        none
+                             +2.63 % ff hot              supply dependence at 85 C
+============================ =========================== ===================================== ========
+
+Two attempts at the VB headroom were run on the schematic and are not drawn.
+A low-threshold input stage (sky130_fd_pr__nfet_01v8_lvt for M5 to M8 and
+their replicas) closes the VB loop at code 15 and the M5 margin at ss_hot and
+ss_cold, and improves S11 and the LO isolation, but raises i0_supply at tt to
+1.07 % and leaves the ss_lv_cold_lr crossing open. An input stage 1.5 times
+wider with shorter R1 and R2 does the same at ss, but costs S11 (-10.16 dB at
+ff_cold on the schematic) and the trimmed gain at ss_hot. The stretch rows
+(noise figure and LO isolation over mismatch) and the targets of the second
+version without a row (the LO swing held within 3 % and a DAC step of 0.2 dB
+near the picked codes) are listed in signoff/pending too. The tool item on
+core_s11 is explained there.
