@@ -284,8 +284,8 @@ def plot_code(bench_folder, out):
             raise ValueError(f"{folder}/command.log lacks the gain of codes {missing} or of the transistors")
         sweeps[folder.name] = [values[f"code{code}_gain_db"] for code in range(CODES)]
         measured[folder.name] = values["transistor_gain_db"]
-    plot_gain_against_code(sweeps, out, f"Run folder {Path(bench_folder)}, model from block runs, {kind}; "
-                                        "squares: whole circuit at code 5", measured)
+    plot_gain_against_code(sweeps, out, f"Run folder {Path(bench_folder)}, model, {kind}; "
+                                        "squares: whole circuit, code 5", measured)
 
 
 # ----------------------------------------------------------------------------
