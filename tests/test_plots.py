@@ -93,3 +93,24 @@ def test_gain_against_code_plot(tmp_path):
               "ss_hot": [7.0 + 0.25 * code for code in range(16)]}
     plots.plot_gain_against_code(sweeps, out)
     check_png(out)
+
+
+def model_folder(root, drop=None):
+    folder = root / "model" / "tt"
+    folder.mkdir(parents=True)
+    lines = [f"code{code}_gain_db = {8 + 0.2 * code}" for code in range(16) if code != drop]
+    (folder / "command.log").write_text("\n".join(lines + ["transistor_gain_db = 9.0"]) + "\n")
+    (folder / "cells.spice").write_text(".subckt mixer_core a b\n.ends\n")
+    return root / "model"
+
+
+def test_code_plot_from_model_runs(tmp_path):
+    out = tmp_path / "code.png"
+    assert plots.main(["code", str(model_folder(tmp_path)), str(out)]) == 0
+    check_png(out)
+
+
+def test_code_plot_with_a_missing_code_fails(tmp_path):
+    out = tmp_path / "code.png"
+    assert plots.main(["code", str(model_folder(tmp_path, drop=7)), str(out)]) == 1
+    assert not out.exists()
