@@ -266,12 +266,12 @@ Row                          Worst figure (limit)        Reason                 
 trimmed_gain_window          8.36 dB ss_hot, 11.15 dB    IF-only trim 0.4 to 0.6 dB off at the 5
                              ff_cold (8.5 to 10.5 dB)    resistor corners, gain falls 0.7 to
                                                          2.0 dB from -20 to 85 C
-vb_loop_stability            no crossing at code 15, ss  VB reaches VDD at 1.62 V, slow         2
+vb_loop_stability            no crossing at code 15, ss  VB reaches VDD at 1.62 V, slow         3
                              (45 deg)                    silicon
-headroom_m5                  21.7 mV ss_cold (50 mV)     same stack as VB                      2
+headroom_m5                  21.7 mV ss_cold (50 mV)     same stack as VB                      3
 i0_supply                    +1.03 % ff_cold (1 %)       DAC current and the replica's quad    1
                                                          copy both move with supply
-crossing rows at             branch -2.39 %, M5 -26.7    VB at VDD at 1.62 V, -20 C            2
+crossing rows at             branch -2.39 %, M5 -26.7    VB at VDD at 1.62 V, -20 C            3
 ss_lv_cold_lr                mV, M8 49.5 mV, no loop
                              crossing
 crossing_margin_quad         21.5 mV ff_hv_hot_lr        M5 and quad share about 93 mV         none
@@ -281,13 +281,18 @@ crossing_i0_supply           +8.28 % ss_lv_cold_lr,      VB at VDD; the referenc
                              +2.63 % ff hot              supply dependence at 85 C
 ============================ =========================== ===================================== ========
 
-Two attempts at the VB headroom were run on the schematic and are not drawn.
-A low-threshold input stage (sky130_fd_pr__nfet_01v8_lvt for M5 to M8 and
-their replicas) closes the VB loop at code 15 and the M5 margin at ss_hot and
-ss_cold, and improves S11 and the LO isolation, but raises i0_supply at tt to
-1.07 % and leaves the ss_lv_cold_lr crossing open. An input stage 1.5 times
-wider with shorter R1 and R2 does the same at ss, but costs S11 (-10.16 dB at
-ff_cold on the schematic) and the trimmed gain at ss_hot. The stretch rows
+Three attempts at the VB headroom were run on the schematic and are not
+drawn. A low-threshold input stage (sky130_fd_pr__nfet_01v8_lvt for M5 to M8
+and their replicas) at half width closes the VB loop at code 15 and the M5
+margin at ss_hot and ss_cold, but raises i0_supply at tt to 1.07 % and leaves
+the ss_lv_cold_lr crossing open. An input stage 1.5 times wider with shorter
+R1 and R2 does the same at ss, but costs S11 (-10.16 dB at ff_cold) and the
+trimmed gain at ss_hot. The low-threshold stage at full width, with the
+replica's quad copy moved off VB, meets every row of the trim, vb_loop, s11
+and mix benches at the four corners and the VB rows at the crossings on the
+schematic, and misses crossing_gain (10.55 dB at ss_hv_cold_lr, 8.32 dB at
+ff_lv_hot_hr). It needs the low-threshold implant in the drawn core before it
+can be judged extracted. The stretch rows
 (noise figure and LO isolation over mismatch) and the targets of the second
 version without a row (the LO swing held within 3 % and a DAC step of 0.2 dB
 near the picked codes) are listed in signoff/pending too. The tool item on
