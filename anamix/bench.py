@@ -23,6 +23,14 @@ def dbm_to_emf(power_dbm, r_source=50.0):
     return (8 * r_source * 1e-3 * 10 ** (power_dbm / 10)) ** 0.5
 
 
+def header_value(pattern, header):
+    """The number that the first group of pattern finds in a sign-off header."""
+    match = re.search(pattern, header, flags=re.M)
+    if not match:
+        raise RuntimeError(f"no line of the header matches {pattern!r}")
+    return float(match.group(1))
+
+
 def _replace_once(pattern, replacement, text):
     result, count = re.subn(pattern, replacement, text, flags=re.M)
     if count != 1:

@@ -162,6 +162,15 @@ def echoes(code, state, expressions):
     return lines
 
 
+def driven_pair(sources, quantities):
+    """An .ac run with the pin at rest and a unit differential current from two sources."""
+    plus, minus = sources
+    return ["alter @vrf[acmag] = 0", f"alter @{plus}[acmag] = 0.5", f"alter @{minus}[acmag] = 0.5",
+            f"alter @{minus}[acphase] = 180",
+            f"ac lin 3 {model.F_IF} {model.F_RF}",
+            *quantities]
+
+
 def held_control(codes, tail_levels):
     """The held quad with its tails at the running quad's mean level.
 
@@ -204,17 +213,11 @@ def held_control(codes, tail_levels):
                   "let htail = (v(taila) - v(tailb))/v(rf)"]
         lines += echoes(code, state, {"htail_re": "real(htail[{}])", "htail_im": "imag(htail[{}])",
                                       "rin": "real(zin[{}])"})
-        lines += ["alter @vrf[acmag] = 0", "alter @iina[acmag] = 0.5", "alter @iinb[acmag] = 0.5",
-                  "alter @iinb[acphase] = 180",
-                  f"ac lin 3 {model.F_IF} {model.F_RF}",
-                  "let ztail = v(taila) - v(tailb)"]
+        lines += driven_pair(("iina", "iinb"), ["let ztail = v(taila) - v(tailb)"])
         lines += echoes(code, state, {"ztail_re": "real(ztail[{}])", "ztail_im": "imag(ztail[{}])"})
         lines += ["alter @iina[acmag] = 0", "alter @iinb[acmag] = 0", "alter @iinb[acphase] = 0"]
-        lines += ["alter @vrf[acmag] = 0", "alter @iinp[acmag] = 0.5", "alter @iinn[acmag] = 0.5",
-                  "alter @iinn[acphase] = 180",
-                  f"ac lin 3 {model.F_IF} {model.F_RF}",
-                  "let znode = v(ifp_i) - v(ifn_i)",
-                  "let aif = abs((v(if_p) - v(if_n))/znode)"]
+        lines += driven_pair(("iinp", "iinn"), ["let znode = v(ifp_i) - v(ifn_i)",
+                                                "let aif = abs((v(if_p) - v(if_n))/znode)"])
         lines += echoes(code, state, {"znode_re": "real(znode[{}])", "znode_im": "imag(znode[{}])",
                                       "aif": "aif[{}]"})
         lines += ["alter @vrf[acmag] = 1", "alter @iinp[acmag] = 0", "alter @iinn[acmag] = 0",

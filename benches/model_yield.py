@@ -9,24 +9,17 @@
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from anamix import model, trim  # noqa: E402
+from anamix.bench import header_value  # noqa: E402
 from model import COMPARE_CODE, run_blocks  # noqa: E402
 
 TEST_TEMP = 27.0
 TEST_VDD  = 1.8
-
-
-def header_value(pattern, header):
-    match = re.search(pattern, header, flags=re.M)
-    if not match:
-        raise RuntimeError(f"no line of the header matches {pattern!r}")
-    return float(match.group(1))
 
 
 def main():

@@ -2,23 +2,15 @@
 # ============================================================================
 # production_trim.py: production trim alone, at 27 C and 1.8 V
 # ============================================================================
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from anamix.bench import Testbench, print_trim, trim_at_test  # noqa: E402
+from anamix.bench import Testbench, header_value, print_trim, trim_at_test  # noqa: E402
 from anamix.trim import TARGET_DB  # noqa: E402
 
 SEED_LINE     = r"^\.option seed=(\d+)\b"
 MISMATCH_LINE = r"^\.param MC_MM_SWITCH=(\d)$"
-
-
-def header_value(pattern, header):
-    match = re.search(pattern, header, flags=re.M)
-    if not match:
-        raise RuntimeError(f"no line of the header matches {pattern!r}")
-    return int(match.group(1))
 
 
 def main():
@@ -30,8 +22,8 @@ def main():
     # run identity
     # SIGNOFF_SEED is empty at a nominal corner, so the seed is read from the header.
     netlist = testbench.netlist.read_text().lower()
-    print(f"seed = {header_value(SEED_LINE, testbench.header)}")
-    print(f"mismatch = {header_value(MISMATCH_LINE, testbench.header)}")
+    print(f"seed = {int(header_value(SEED_LINE, testbench.header))}")
+    print(f"mismatch = {int(header_value(MISMATCH_LINE, testbench.header))}")
     print(f"extracted_core = {int('.subckt rf_input' not in netlist)}")
 
 

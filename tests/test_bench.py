@@ -199,3 +199,14 @@ def test_gate_swing_needs_the_gate_columns(tmp_path):
     write_mix_capture(tmp_path, 0.4142, vectors=MIX_VECTORS[:5])
     with pytest.raises(ValueError):
         bench.mix_figures(tmp_path)
+
+
+def test_header_value_reads_the_first_group():
+    header = "* ss_hot sample 3\n.option seed=3 reltol=1e-4\n.temp 85\n.param vdd=1.62\n"
+    assert bench.header_value(r"^\.option seed=(\d+)\b", header) == 3
+    assert bench.header_value(r"^\.param vdd=(\S+)$", header) == pytest.approx(1.62)
+
+
+def test_header_without_the_line_fails():
+    with pytest.raises(RuntimeError, match="no line"):
+        bench.header_value(r"^\.temp (\S+)$", ".param vdd=1.8\n")
