@@ -269,7 +269,7 @@ trimmed_gain_window          8.36 dB ss_hot, 11.15 dB    IF-only trim 0.4 to 0.6
 vb_loop_stability            no crossing at code 15, ss  VB reaches VDD at 1.62 V, slow         3
                              (45 deg)                    silicon
 headroom_m5                  21.7 mV ss_cold (50 mV)     same stack as VB                      3
-i0_supply                    +1.03 % ff_cold (1 %)       DAC current and the replica's quad    1
+i0_supply                    +1.01 % ff_cold (1 %)       DAC current and the replica's quad    1
                                                          copy both move with supply
 crossing rows at             branch -2.39 %, M5 -26.7    VB at VDD at 1.62 V, -20 C            3
 ss_lv_cold_lr                mV, M8 49.5 mV, no loop

@@ -814,9 +814,11 @@ renumbers the core's devices:
   each quad pair conduct, so the ratio of two drops VDD - (V(IFP_I) +
   V(IFN_I))/2 is the ratio of two I0 values.
 * The branch deck probed M5, M6 and M7 by name and was removed. I0 over
-  supply became a row (i0_supply): the trim bench runs the mix deck at the
-  picked code at 1.62 and 1.98 V and the corner's temperature, and reads I0
-  from M5, found by its terminals.
+  supply became a row (i0_supply): the trim bench runs the picked code at
+  1.62 and 1.98 V and the corner's temperature, and reads I0 from M5, found
+  by its terminals. It first ran the whole mix deck (50 ns and a supply-current
+  run) for each supply; it now runs a 20 ns transient and averages the last
+  10 ns, which gave the same 0.700 % at tt in half the time or less.
 
 Side run on the reference: XMR1 and XMR2 at L = 1 um (w = 12 and 48 um) in
 place of 0.15 um, tried in a scratch copy, raised I0 at tt, code 4 by a

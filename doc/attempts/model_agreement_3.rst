@@ -54,5 +54,9 @@ Figure
      - 0.05 dB
      - 54 mV
 
-Met at every corner. The figures that sign-off holds are those of CI, in the
-closing runs of the datasheet.
+Met at every corner. The bench that landed replaces the five fixed steps by
+one step of the tail's own error and one secant step, which reaches the same
+levels, and keeps lo_buffer in the held fixture on open nets. CI's
+``signoff run signoff/anamix.toml`` on that version read 0.080 dB at tt,
+0.192 dB at ss_hot, 0.281 dB at ss_cold and 0.047 dB at ff_cold (extracted
+core, code 5).
