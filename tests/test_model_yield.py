@@ -29,14 +29,14 @@ def sample(scale=1.0, lo=(1e-3, 0.0)):
 
 def test_vector_round_trip():
     s = sample()
-    draw = model_yield.terms_of(model_yield.vector(s), s)
+    draw = model_yield.terms_of(model_yield.vector(s))
     assert model.gain_db(draw["use"][7]) == pytest.approx(model.gain_db(model.Terms(**s["use"]["7"])))
 
 
 def test_trim_picks_the_code_of_the_procedure():
     s = sample()
     factors = trim.port_factors()
-    code, _, gain = model_yield.trimmed(model_yield.terms_of(model_yield.vector(s), s), factors)
+    code, _, gain = model_yield.trimmed(model_yield.terms_of(model_yield.vector(s)), factors)
     estimates = [model.tester_estimate_db(model.Terms(**s["test"][str(c)]), factors) for c in range(16)]
     assert code == int(np.argmin(np.abs(np.array(estimates) - trim.TARGET_DB)))
     assert gain == pytest.approx(model.gain_db(model.Terms(**s["use"][str(code)])))

@@ -32,7 +32,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anamix import model, trim  # noqa: E402
 
-TERMS      = ("r_in", "y_tail", "r_load", "a_if", "commutation")
+TERMS      = ("i0", "r_in", "y_tail", "r_load", "a_if", "commutation")
 CODES      = range(16)
 GAIN_MIN   = 7.0              # low-voltage yield, dB
 WINDOW     = (8.5, 10.5)      # trimmed gain window, dB
@@ -57,15 +57,14 @@ def vector(sample):
                      for state in ("test", "use") for code in CODES for name in TERMS])
 
 
-def terms_of(x, template):
+def terms_of(x):
     """The test and use terms of one draw."""
     values = iter(np.exp(x))
     out = {}
     for state in ("test", "use"):
         out[state] = {}
         for code in CODES:
-            fields = {name: next(values) for name in TERMS}
-            out[state][code] = model.Terms(code, template[state][str(code)]["i0"], **fields)
+            out[state][code] = model.Terms(code, **{name: next(values) for name in TERMS})
     return out
 
 
@@ -100,14 +99,14 @@ def main():
     paths, samples = read_samples(args.gain)
     rows = []
     for path, sample in zip(paths, samples):
-        code, out, gain = trimmed(terms_of(vector(sample), sample), factors)
+        code, out, gain = trimmed(terms_of(vector(sample)), factors)
         rows.append(("sample", path.parent.name, code, int(out), gain))
     xs = np.array([vector(s) for s in samples])
     mean = xs.mean(axis=0)
     spread = (xs - mean) / math.sqrt(len(xs) - 1)
     gains, codes, outs = [], [], 0
     for _ in range(args.draws):
-        code, out, gain = trimmed(terms_of(mean + rng.standard_normal(len(xs)) @ spread, samples[0]), factors)
+        code, out, gain = trimmed(terms_of(mean + rng.standard_normal(len(xs)) @ spread), factors)
         gains.append(gain)
         codes.append(code)
         outs += int(out)
