@@ -81,10 +81,10 @@ window-sweep: gds
 
 plots: window-sweep
 	$(SIGNOFF) sim $(CONFIG) s11 if_bandwidth -j 2 --out build/signoff/plots
-	$(PYTHON) tools/plots.py window build/signoff/window_sweep/spec/window_sweep doc/gain_window.png
-	$(PYTHON) tools/plots.py s11 build/signoff/plots/spec/s11 doc/s11.png
-	$(PYTHON) tools/plots.py if build/signoff/plots/spec/if_bandwidth doc/if_response.png
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/signoff/model_sweep
+	$(PYTHON) tools/plots.py window build/signoff/window_sweep/spec/window_sweep doc/gain_window.png
+	$(PYTHON) tools/plots.py s11 build/signoff/plots/spec/s11 doc/s11.png --model build/signoff/model_sweep/spec/model
+	$(PYTHON) tools/plots.py if build/signoff/plots/spec/if_bandwidth doc/if_response.png --model build/signoff/model_sweep/spec/model
 	$(PYTHON) tools/plots.py code build/signoff/model_sweep/spec/model doc/gain_code.png
 
 clean:

@@ -5,12 +5,14 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+import skrf
 
 F_LO     = 2.40e9
 F_RF     = 2.45e9
 F_IF     = F_RF - F_LO
 R_SOURCE = 50.0
 V_HELD   = 0.4      # differential quad gate level of the held states, V
+S11_BAND = (0.4e9, 2.5e9)
 
 
 # ----------------------------------------------------------------------------
@@ -113,11 +115,11 @@ def commutation_from_run(node_if, tail_rf, r_load):
     return node_if / ((2 / math.pi) * tail_rf * r_load)
 
 
-def _grid(vd):
-    vd = np.asarray(vd, float)
-    if vd.ndim != 1 or vd.size < 3 or np.any(np.diff(vd) <= 0):
-        raise ValueError("the gate sweep must rise")
-    return vd
+def _grid(values, what="the gate sweep"):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise ValueError(f"{what} must rise over three points or more")
+    return values
 
 
 # ----------------------------------------------------------------------------
@@ -156,6 +158,68 @@ def iip3_two_tone_dbm(coefficients, tone_dbm, r_ref=R_SOURCE, points=4096):
     if not im3 > 0:
         return math.inf
     return tone_dbm + 10 * math.log10(fundamental / im3)
+
+
+# ----------------------------------------------------------------------------
+# RF port
+# ----------------------------------------------------------------------------
+
+def port_network(freqs, z_in, z0=R_SOURCE):
+    """The RF pin as a one-port network, from its impedance at each frequency."""
+    freqs = _grid(freqs, "the port's frequencies")
+    z_in = np.asarray(z_in, complex)
+    if z_in.shape != freqs.shape or not np.all(np.isfinite(z_in)):
+        raise ValueError("the port impedance must be finite and match its frequencies")
+    if np.any(z_in.real <= 0):
+        raise ValueError("the port impedance has no positive real part")
+    return skrf.Network.from_z(z_in.reshape(-1, 1, 1), frequency=skrf.Frequency.from_f(freqs, unit="hz"), z0=z0)
+
+
+def s11_db(freqs, z_in):
+    """Frequencies and S11 in dB of the RF pin."""
+    port = port_network(freqs, z_in)
+    with np.errstate(divide="ignore"):
+        return port.frequency.f, port.s_db[:, 0, 0]
+
+
+def s11_max_db(freqs, z_in, band=S11_BAND):
+    """Largest S11 over the band; the sweep must cover it."""
+    f, s11 = s11_db(freqs, z_in)
+    if f[0] > band[0] or f[-1] < band[1]:
+        raise ValueError(f"the port sweep {f[0]:.3g} to {f[-1]:.3g} Hz does not cover the band")
+    return float(np.max(s11[(f >= band[0]) & (f <= band[1])]))
+
+
+def worst_s11(s11_by_code):
+    """Largest S11 over the codes, and its code."""
+    if not s11_by_code:
+        raise ValueError("no code to judge")
+    code = max(s11_by_code, key=lambda c: s11_by_code[c])
+    return s11_by_code[code], code
+
+
+# ----------------------------------------------------------------------------
+# IF response
+# ----------------------------------------------------------------------------
+
+def if_response_db(terms, y_tail, h_run):
+    """Gain from the pin to the IF over the IF band, first point at F_IF.
+
+    G(f) = G x |Y_tail(F_LO + f) / Y_tail(F_RF)| x |H_run(f) / H_run(F_IF)|,
+    where Y_tail is the input stage's Norton current into the tails per pin
+    volt, from held runs, and H_run the IF output per differential tail
+    current at F_LO + f with lo_buffer running the quad, so that it holds
+    Commutation, R_L and A_if against frequency.
+    """
+    y_tail = np.abs(np.asarray(y_tail, complex))
+    h_run = np.abs(np.asarray(h_run, complex))
+    if y_tail.ndim != 1 or y_tail.size == 0 or y_tail.shape != h_run.shape:
+        raise ValueError("the tail and IF responses must be equal, non-empty lists")
+    if not (np.all(np.isfinite(y_tail)) and np.all(np.isfinite(h_run))):
+        raise ValueError("the tail or IF response holds a non-finite value")
+    if np.any(y_tail <= 0) or np.any(h_run <= 0):
+        raise ValueError("the tail and IF responses must be positive")
+    return gain_db(terms) + 20 * np.log10(y_tail / y_tail[0] * h_run / h_run[0])
 
 
 # ----------------------------------------------------------------------------

@@ -30,6 +30,12 @@ TRANSFER = (-0.8e-3, 0.8e-3, 0.1e-3)   # DC current into the RF pin, A
 TAIL_RF = 20e-6                 # differential tail current of the running quad, A
 TAIL_DC = 10e-6                 # DC tail imbalance for the LO feedthrough's sensitivity, A
 WINDOW = (10e-9, 30e-9)         # one IF period after the LO buffer settles
+PORT_POINTS = 43                # 50 MHz steps over the match band, F_RF among them
+PORT_SWEEP = f"lin {PORT_POINTS} {model.S11_BAND[0]} {model.S11_BAND[1]}"
+PORT_RF_INDEX = round((model.F_RF - model.S11_BAND[0]) / (model.S11_BAND[1] - model.S11_BAND[0]) * (PORT_POINTS - 1))
+IF_TONES = 20                   # IF response on the if_bandwidth bench's 50 MHz grid
+IF_TONE = 4e-6                  # differential tail current of each IF response tone, A
+RF_SWEEP = f"lin {IF_TONES} {model.F_LO + model.F_IF} {model.F_LO + IF_TONES * model.F_IF}"
 TAIL_TOLERANCE = 2e-3           # held tail level against the running mean, V
 
 
@@ -73,7 +79,7 @@ def tail_netlist(netlist, folder):
     return path
 
 
-def fixture(held):
+def fixture(held, tones=False):
     """Blocks of the macro wired as in the top level.
 
     The core draws its supply through VSENSE so that its current, 2 I0, is
@@ -132,12 +138,29 @@ def fixture(held):
                   "IINN   0 ifn_i dc 0 ac 0",
                   "IINA   0 taila dc 0 ac 0",
                   "IINB   0 tailb dc 0 ac 0"]
+    elif tones:
+        lines = [line.replace(" ac 1", "") for line in lines]
+        lines += [*tail_tones(), f".include {ROOT / 'benches' / 'lo_drive.spice'}"]
     else:
         lines = [line.replace(" ac 1", "") for line in lines]
         lines += [f"IINA   0 taila dc 0 sin(0 {TAIL_RF / 2} {model.F_RF})",
                   f"IINB   0 tailb dc 0 sin(0 {-TAIL_RF / 2} {model.F_RF})",
                   f".include {ROOT / 'benches' / 'lo_drive.spice'}"]
     return "\n".join(lines)
+
+
+def tail_tones():
+    """IF_TONE into the tails at F_LO + k F_IF, k = 1 to IF_TONES.
+
+    Schroeder phases (180 k^2 / IF_TONES degrees) keep the crest low.
+    """
+    lines = []
+    for k in range(1, IF_TONES + 1):
+        f = model.F_LO + k * model.F_IF
+        phase = 180 * k * k / IF_TONES % 360
+        lines += [f"IINA{k} 0 taila dc 0 sin(0 {IF_TONE / 2} {f} 0 0 {phase})",
+                  f"IINB{k} 0 tailb dc 0 sin(0 {-IF_TONE / 2} {f} 0 0 {phase})"]
+    return lines
 
 
 def deck(header, netlist, body, control, temp=None, vdd=None):
@@ -153,22 +176,38 @@ def deck(header, netlist, body, control, temp=None, vdd=None):
 # held runs: I0, port, tail current, IF node, followers, switching law
 # ----------------------------------------------------------------------------
 
-def echoes(code, state, expressions):
+def echoes(code, state, expressions, points=((0, "if"), (2, "rf"))):
     lines = []
-    for index, label in ((0, "if"), (2, "rf")):
+    for index, label in points:
         for name, expression in expressions.items():
             lines += [f"let value = {expression.format(index)}",
                       f'echo "c{code}_{state}_{label}_{name} = $&value"']
     return lines
 
 
-def driven_pair(sources, quantities):
+def driven_pair(sources, quantities, sweep=f"lin 3 {model.F_IF} {model.F_RF}"):
     """An .ac run with the pin at rest and a unit differential current from two sources."""
     plus, minus = sources
     return ["alter @vrf[acmag] = 0", f"alter @{plus}[acmag] = 0.5", f"alter @{minus}[acmag] = 0.5",
             f"alter @{minus}[acphase] = 180",
-            f"ac lin 3 {model.F_IF} {model.F_RF}",
+            f"ac {sweep}",
             *quantities]
+
+
+def written(name, vector):
+    """Real and imaginary parts of a complex vector into name.dat."""
+    return [f"let {vector}_re = real({vector})", f"let {vector}_im = imag({vector})",
+            f"wrdata {name}.dat {vector}_re {vector}_im"]
+
+
+def tail_response_control(code):
+    """The input stage's Norton current into the tails per pin volt at F_LO + f."""
+    lines = [f"ac {RF_SWEEP}", "let htail = (v(taila) - v(tailb))/v(rf)", *written(f"htail_c{code}", "htail")]
+    lines += driven_pair(("iina", "iinb"), ["let ztail = v(taila) - v(tailb)"], RF_SWEEP)
+    lines += written(f"ztail_c{code}", "ztail")
+    lines += ["alter @vrf[acmag] = 1", "alter @iina[acmag] = 0", "alter @iinb[acmag] = 0",
+              "alter @iinb[acphase] = 0"]
+    return lines
 
 
 def held_control(codes, tail_levels):
@@ -208,11 +247,12 @@ def held_control(codes, tail_levels):
         # differential current
         state = "p"
         lines += ["alter @vrf[acmag] = 1", "alter @iinp[acmag] = 0", "alter @iinn[acmag] = 0",
-                  f"ac lin 3 {model.F_IF} {model.F_RF}",
+                  f"ac {PORT_SWEEP}",
                   "let zin = v(rf)/((v(rf_src) - v(rf_ac))/50)",
                   "let htail = (v(taila) - v(tailb))/v(rf)"]
         lines += echoes(code, state, {"htail_re": "real(htail[{}])", "htail_im": "imag(htail[{}])",
-                                      "rin": "real(zin[{}])"})
+                                      "rin": "real(zin[{}])"}, points=((PORT_RF_INDEX, "rf"),))
+        lines += written(f"port_c{code}", "zin")
         lines += driven_pair(("iina", "iinb"), ["let ztail = v(taila) - v(tailb)"])
         lines += echoes(code, state, {"ztail_re": "real(ztail[{}])", "ztail_im": "imag(ztail[{}])"})
         lines += ["alter @iina[acmag] = 0", "alter @iinb[acmag] = 0", "alter @iinb[acphase] = 0"]
@@ -222,6 +262,9 @@ def held_control(codes, tail_levels):
                                       "aif": "aif[{}]"})
         lines += ["alter @vrf[acmag] = 1", "alter @iinp[acmag] = 0", "alter @iinn[acmag] = 0",
                   "alter @iinn[acphase] = 0"]
+
+        if code == COMPARE_CODE:
+            lines += tail_response_control(code)
 
         # switching law: gate sweep with a small tail imbalance of each sign
         if code == COMPARE_CODE:
@@ -265,6 +308,12 @@ def running_control(codes, feedthrough=False):
                   f"wrdata {name}.dat {RUNNING_NODES}",
                   "destroy all"]
     return "\n".join(lines)
+
+
+def tones_control(code):
+    """The running quad at one code, fed with the IF response tones."""
+    return "\n".join(["set wr_singlescale", "set wr_vecnames", f"alterparam code = {code}", "reset",
+                      "save v(if_p) v(if_n)", f"tran 1p {WINDOW[1]} 0 4p", f"wrdata tones_c{code}.dat v(if_p) v(if_n)"])
 
 
 def read_columns(path, count):
@@ -316,6 +365,14 @@ def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedth
         tail_run[code] = float(np.mean(np.interp(grid, t, (taila + tailb) / 2)))
     tail_levels = {code: float(np.interp(code, run_codes, [tail_run[c] for c in run_codes])) for code in codes}
 
+    # the running quad's IF response
+    if COMPARE_CODE in codes:
+        tones = folder / "tones"
+        tones.mkdir(exist_ok=True)
+        (tones / "run.sp").write_text(deck(header, netlist, fixture(held=False, tones=True),
+                                           tones_control(COMPARE_CODE), temp, vdd))
+        run_ngspice(tones / "run.sp")
+
     # held states at the same tail level
     held = folder / "held"
     held.mkdir(exist_ok=True)
@@ -326,9 +383,9 @@ def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedth
     names = []
     for code in codes:
         names += [f"c{code}_i0", f"c{code}_gate_drop", f"c{code}_held_tail"]
+        names += [f"c{code}_p_rf_{q}" for q in ("htail_re", "htail_im", "rin")]
         for label in ("rf", "if"):
-            names += [f"c{code}_p_{label}_{q}" for q in
-                      ("htail_re", "htail_im", "rin", "ztail_re", "ztail_im", "znode_re", "znode_im", "aif")]
+            names += [f"c{code}_p_{label}_{q}" for q in ("ztail_re", "ztail_im", "znode_re", "znode_im", "aif")]
     values = figures(log, names)
 
     def value(code, state, label, quantity):
@@ -377,6 +434,16 @@ def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedth
             shifted = lo_feedthrough(read_columns(running / "imbalance.dat", 11))
             extras["lo_if_per_amp"] = [(shifted[0] - extras["lo_if"][0]) / TAIL_DC,
                                        (shifted[1] - extras["lo_if"][1]) / TAIL_DC]
+    s11, curves = {}, {}
+    for code in codes:
+        freqs, z_re, z_im = read_columns(held / f"port_c{code}.dat", 3)
+        if len(freqs) != PORT_POINTS or abs(freqs[PORT_RF_INDEX] / model.F_RF - 1) > 1e-6:
+            raise RuntimeError(f"code {code}: the port sweep does not hold {model.F_RF:.4g} Hz at point {PORT_RF_INDEX}")
+        s11[code] = model.s11_max_db(freqs, z_re + 1j * z_im)
+        curves[str(code)] = model.s11_db(freqs, z_re + 1j * z_im)[1].tolist()
+    extras["s11_max_db"] = {str(code): s11[code] for code in codes}
+    extras["s11_db"] = {"freqs_hz": freqs.tolist(), **curves}
+
     if COMPARE_CODE in codes:
         vd, plus = read_columns(held / f"law_c{COMPARE_CODE}_plus.dat", 2)
         _, minus = read_columns(held / f"law_c{COMPARE_CODE}_minus.dat", 2)
@@ -385,7 +452,26 @@ def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedth
                 vd, model.switching_law(vd, plus, minus), *gates[COMPARE_CODE])
         v_pin, v_if = read_columns(held / f"transfer_c{COMPARE_CODE}.dat", 3)[1:]
         extras["series"] = model.transfer_fit(v_pin - np.median(v_pin), v_if).tolist()
+        extras["if_response"] = if_response(folder, COMPARE_CODE, terms[COMPARE_CODE])
     return terms, extras
+
+
+def if_response(folder, code, terms):
+    """The model's IF response at one code, on the if_bandwidth bench's tones."""
+    tail = {}
+    for name in ("htail", "ztail"):
+        freqs, real, imag = read_columns(folder / "held" / f"{name}_c{code}.dat", 3)
+        tail[name] = (freqs, real + 1j * imag)
+    if_freqs = model.F_IF * np.arange(1, IF_TONES + 1)
+    for freqs, _ in tail.values():
+        if not np.allclose(freqs, model.F_LO + if_freqs, rtol=1e-6):
+            raise RuntimeError("the tail response runs are not on the tone grid")
+    y_tail = tail["htail"][1] / tail["ztail"][1]
+
+    t, outp, outn = read_columns(folder / "tones" / f"tones_c{code}.dat", 3)
+    h_run = np.array([abs(measure.tone(t, outp - outn, f, *WINDOW)) / IF_TONE for f in if_freqs])
+    gains = model.if_response_db(terms, y_tail, h_run)
+    return {"freqs_hz": if_freqs.tolist(), "gain_db": gains.tolist()}
 
 
 # ----------------------------------------------------------------------------
@@ -420,6 +506,14 @@ def main():
     print(f"gate_drop_mv = {1000 * extras['gate_drop'][str(COMPARE_CODE)]:.2f}")
     lo_if = extras["lo_if"]
     print(f"lo_if_isolation_db = {20 * math.log10(lo_if[2] / abs(complex(lo_if[0], lo_if[1]))):.3f}")
+    s11, s11_code = model.worst_s11({code: extras["s11_max_db"][str(code)] for code in CODES})
+    print(f"s11_max_db = {s11:.3f}")
+    print(f"s11_worst_code = {s11_code}")
+    response = extras["if_response"]
+    bandwidth, lower_bound = measure.bandwidth_mhz(response["freqs_hz"], response["gain_db"])
+    print(f"if_bw_mhz = {bandwidth:.1f}")
+    if lower_bound:
+        print("note: the model's IF response stays within 3 dB up to the last tone, so if_bw_mhz is a lower bound")
     series = extras["series"]
     print(f"iip3_series_dbm = {model.iip3_series_dbm(series):.3f}")
     for level in (-45, -40, -35, -30, -25, -20):

@@ -52,7 +52,42 @@ LO              2.40 GHz, 600 mV peak-to-peak differential
 IF load         1 pF in parallel with 10 kohm on each output
 =============== =========================================
 
-4 Electrical characteristics
+4 Test conditions
+-----------------
+
+Every figure comes from ngspice runs of the testbenches in ``benches/``,
+started by ``signoff``, under the conditions below.
+
+=================== ===========================================================
+Condition           Value
+=================== ===========================================================
+RF source           50 ohm through 10 pF to the RF pin (100 pF in the S11 bench)
+RF tones            2.45 GHz; 2.45 and 2.475 GHz at -30 dBm each for IIP3
+LO source           two trapezoids of +-150 mV (600 mV peak-to-peak
+                    differential) at 2.40 GHz with 50 ps edges, each through
+                    50 ohm and 330 fF
+IF load             1 pF in parallel with 10 kohm on each output
+IREF                50 uA from VDD
+Trim pins           VDD or 0 V through 1 kohm
+Corners             tt (1.8 V, 27 C); ss_hot (1.62 V, 85 C) and ss_cold
+                    (1.62 V, -20 C) with high resistors and capacitors;
+                    ff_cold (1.98 V, -20 C) with low resistors and capacitors
+Crossings           ff at 1.62 and 1.98 V, 85 C, with high and low resistors;
+                    ss at 1.62 and 1.98 V, -20 C, with low resistors
+                    (``signoff/crossings.toml``)
+Mismatch            ten fixed-seed samples (seeds 1 to 10)
+Netlists            mixer_core extracted (capacitance only); lo_buffer,
+                    if_buffer and trim_bias as schematics with junction areas
+                    and estimated wire loads
+=================== ===========================================================
+
+The gain is read from one IF period (10 to 30 ns) after the LO buffer
+settles, and the two-tone products from 130 to 210 ns, after the bias and LO
+loops settle. The .ac and .noise runs hold the quad gates through 50 ohm at
+VDD plus and minus 0.2 V, since the AC-coupled gates carry no DC level from
+the LO pins.
+
+5 Electrical characteristics
 ----------------------------
 
 The table gives the worst figure over the sign-off corners (tt 1.8 V 27 C;
@@ -85,10 +120,10 @@ LO-IF isolation, samples >= 40 dB    34.75 dB (sample 8) 43.98 dB      stretch, 
 The gain rows read the differential IF amplitude over the RF pin amplitude.
 The low-voltage yield row holds each of the ten fixed-seed mismatch samples,
 trimmed at 27 C and 1.8 V, at 1.62 V, slow silicon and 85 C; the model's
-Monte Carlo of section 6 carries it further. The project's own rows from the
+Monte Carlo of section 7.2 carries it further. The project's own rows from the
 design review (headroom, regulation, supply dependence, offsets, settling,
 trim range and step, LO loop) are in signoff/anamix.toml, and those not met
-are listed in section 9.
+are listed in section 10.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis. The noise of the input stage and of the bias network is taken
@@ -110,7 +145,7 @@ one, so second-order products can reach both bins. The model's IIP3 from the
 held input stage's static transfer is 4.6 dBm at tt, so the input stage's own
 third-order term does not set the measured IIP3.
 
-5 Trim
+6 Trim
 ------
 
 The tester applies one -30 dBm tone at 2.45 GHz at 27 C and 1.8 V, reads the IF
@@ -135,7 +170,7 @@ deviation and 0.652 dB spread at tt, and 9.145 dB, 0.253 dB and 0.863 dB at
 ss. Sample 7 at ss is out of range (code 0 reads 9.71 dB), and sample 3 at ss
 trims to 8.81 dB with a tester error of 0.78 dB.
 
-6 Model
+7 Model
 -------
 
 anamix/model.py computes the conversion gain from the RF pin to the IF pins as
@@ -154,8 +189,8 @@ node amplitude over (2/pi) x 20 uA x R_L, and A_if the IF output over the IF
 node. The held quad's gates are lowered until its tails stand at the running
 quad's mean level, so that the input stage sees its drain voltage in use. The
 terms at code 5 and the model's error against the whole circuit at code 5 are
-given in the table below (`signoff sim signoff/anamix.toml model` at each
-corner).
+given in the table below, from the model sweep of ``make plots`` (`signoff
+sim signoff/anamix.toml model` at the four corners, extracted core).
 
 ======== ====== ===== =========== ======= ===== ========= ============ =====
 Corner   R_in   Tail  Commutation R_L     A_if  Model     Transistors  Error
@@ -179,7 +214,42 @@ The same bench reads the LO feedthrough at the IF with no mismatch (43.7 dB
 isolation at tt, 41.3 dB at ss_hot, 37.2 dB at ss_cold and 43.1 dB at
 ff_cold) and the third-order term of the held input stage's static transfer.
 
-6.1 Monte Carlo
+7.1 Port and IF response
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model also carries the RF port and the IF response. The port impedance
+from the held .ac run, 0.4 to 2.5 GHz in 50 MHz steps at every code, becomes
+a one-port network (scikit-rf) whose largest S11 over the band and the codes
+is the model's S11. The IF response is taken on the 50 MHz grid of the
+if_bandwidth bench as ::
+
+   G(f) = G x |Y_tail(f_LO + f) / Y_tail(f_RF)| x |H_run(f) / H_run(f_IF)|
+
+where Y_tail is the input stage's Norton current into the tails per pin volt
+(held .ac runs) and H_run the IF output per tail current with lo_buffer
+running the quad. H_run comes from one transient at code 5 with 4 uA tones in
+the tails at 2.40 GHz plus each IF frequency, so it holds Commutation, R_L and
+A_if against frequency. The table compares the model with the s11 and if_bandwidth benches at each
+corner, both from the runs of ``make plots`` with the core extracted.
+
+======== ====================== ====================== ============== ==============
+Corner   S11, model (code)      S11, transistors       IF 3 dB, model IF 3 dB,
+                                (code)                                transistors
+======== ====================== ====================== ============== ==============
+tt       -14.55 dB (15)         -14.46 dB (15)         900 MHz        903 MHz
+ss_hot   -14.54 dB (0)          -14.70 dB (0)          742 MHz        734 MHz
+ss_cold  -14.68 dB (0)          -14.90 dB (0)          834 MHz        815 MHz
+ff_cold  -12.03 dB (15)         -11.90 dB (15)         >= 1000 MHz    >= 1000 MHz
+======== ====================== ====================== ============== ==============
+
+The model holds the quad in one state for the port, while the s11 bench
+takes the worse of both LO states. The two agree within 0.22 dB, and the
+bandwidths within 2.3 %. At ff_cold both IF responses stay within 3 dB up to
+the last tone at 1 GHz, so both figures there are lower bounds. doc/s11.png
+and doc/if_response.png draw the model's curves dashed over the
+transistors'.
+
+7.2 Monte Carlo
 ~~~~~~~~~~~~~~~
 
 The model carries the low-voltage yield and the LO feedthrough over mismatch
@@ -233,7 +303,7 @@ over; the samples give a spread of 22.8 uA. Over 2000 parts the isolation at
 tt has a median of 41.9 dB and a first percentile of 33.9 dB, and 67.9 % of
 the parts reach 40 dB.
 
-7 Drawn core
+8 Drawn core
 ------------
 
 mixer_core (input stage, quad, loads and bias capacitors) is drawn by
@@ -241,7 +311,7 @@ cells/layout/mixer_core.py and passes DRC, LVS and extraction in
 `signoff run signoff/mixer_core.toml`. Its area is 11187 um2. The layout plot is
 doc/mixer_core_layout.png.
 
-8 Plots
+9 Plots
 -------
 
 The plots are made by tools/plots.py from the runs named in their captions,
@@ -249,11 +319,12 @@ each with the extracted core: doc/gain_code.png (the model's gain against trim
 code at each corner, with the whole circuit at code 5, `make plots`),
 doc/gain_window.png (trimmed gain against temperature at 1.62 and 1.98 V,
 `make window-sweep`), doc/s11.png (S11 against frequency) and
-doc/if_response.png (IF response). doc/mixer_core_layout.png is the drawn
-core, rendered by `make layout-png`.
+doc/if_response.png (IF response), the last two with the model's curves
+dashed. doc/mixer_core_layout.png is the drawn core, rendered by
+`make layout-png`.
 
-9 Known limits
---------------
+10 Known limits
+---------------
 
 Every row that is not met is listed with its best figure and reason in
 signoff/pending, which every CI run prints. They are summarised below, with

@@ -969,3 +969,21 @@ against 0.76013 V in the running one. The held fixture now keeps lo_buffer
 with its outputs on two open nets. Both fixtures, and the mix fixture of the
 other benches, then read the same bias voltages to ten digits, so sample N of
 the model is the chip of sample N of the trim bench.
+
+The model's first IF response took Commutation and A_if as flat over the IF
+band and the IF side from a held .ac run (a differential current into the IF
+nodes). It read 978 MHz of bandwidth at tt against 903 MHz from the
+if_bandwidth bench, and 8 to 15 % more at the other corners (model bench
+at the four corners, extracted core). A scratch copy of the bench's running
+deck at tt, with a second tail tone at 3.3 GHz, showed the running quad and
+followers losing 2.39 dB from 50 to 900 MHz, where the held run loses
+1.93 dB, so the loss sits on the IF side with the quad running. The IF side
+now comes from one transient at code 5 in which lo_buffer runs the quad and
+twenty 4 uA tones at 2.40 GHz plus each IF frequency are fed into the tails.
+The model then reads 900 MHz against 903 MHz at tt, and within 2.3 % at the
+other corners.
+
+The port sweep first ran as a separate .ac run at each code. Each .ac run
+solves the operating point again, and the sixteen extra solutions cost about
+23 s a corner, so the port sweep now replaces the held state's first .ac
+run, whose 50 MHz grid holds 2.45 GHz.

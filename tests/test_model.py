@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from anamix import model
+from anamix import measure, model
 
 
 def terms(**changes):
@@ -94,3 +94,93 @@ def test_square_wave_quad_gives_unit_commutation():
 def test_garbled_run_fails(node, tail, r_load):
     with pytest.raises(ValueError):
         model.commutation_from_run(node, tail, r_load)
+
+
+# ----------------------------------------------------------------------------
+# RF port
+# ----------------------------------------------------------------------------
+
+BAND = np.linspace(0.4e9, 2.5e9, 22)
+
+
+def test_double_and_half_impedance_give_a_third():
+    # |S11| = 1/3 for 100 ohm and 25 ohm on 50 ohm
+    for z in (100.0, 25.0):
+        assert model.s11_max_db(BAND, np.full(BAND.size, z)) == pytest.approx(20 * math.log10(1 / 3), abs=1e-9)
+
+
+def test_match_is_far_below_the_limit():
+    assert model.s11_max_db(BAND, np.full(BAND.size, 50.0 + 0j)) < -100
+
+
+def test_s11_takes_the_worst_frequency():
+    # a shunt capacitance spoils the top of the band, a series one the bottom
+    shunt = 1 / (1 / 50.0 + 2j * np.pi * BAND * 0.5e-12)
+    series = 50.0 + 1 / (2j * np.pi * BAND * 10e-12)
+    for z, worst in ((shunt, -1), (series, 0)):
+        gamma = abs((z[worst] - 50) / (z[worst] + 50))
+        assert model.s11_max_db(BAND, z) == pytest.approx(20 * math.log10(gamma), abs=1e-9)
+
+
+def test_worst_code_in_both_orders():
+    assert model.worst_s11({3: -14.0, 7: -11.0}) == (-11.0, 7)
+    assert model.worst_s11({3: -11.0, 7: -14.0}) == (-11.0, 3)
+
+
+def test_port_sweep_short_of_the_band_fails():
+    with pytest.raises(ValueError, match="cover"):
+        model.s11_max_db(np.linspace(0.5e9, 2.5e9, 21), np.full(21, 50.0))
+
+
+@pytest.mark.parametrize("z", [np.full(22, np.nan), np.full(21, 50.0), np.full(22, -50.0)])
+def test_garbled_port_fails(z):
+    with pytest.raises(ValueError):
+        model.s11_max_db(BAND, z)
+
+
+def test_worst_of_no_code_fails():
+    with pytest.raises(ValueError):
+        model.worst_s11({})
+
+
+# ----------------------------------------------------------------------------
+# IF response
+# ----------------------------------------------------------------------------
+
+IF_TONES = 50e6 * np.arange(1, 21)
+
+
+def test_if_response_starts_at_the_model_gain():
+    y = np.full(IF_TONES.size, 0.02 + 0.01j)
+    z = np.full(IF_TONES.size, 300.0)
+    assert np.allclose(model.if_response_db(terms(), y, z), model.gain_db(terms()))
+
+
+def test_single_pole_gives_its_bandwidth():
+    # one pole at 600 MHz on the IF side, a flat input stage
+    z = 300.0 / (1 + 1j * IF_TONES / 600e6)
+    gains = model.if_response_db(terms(), np.full(IF_TONES.size, 0.02), z)
+    bandwidth, lower_bound = measure.bandwidth_mhz(IF_TONES, gains)
+    assert not lower_bound
+    # 3 dB below the 50 MHz tone, read between the 600 and 650 MHz tones
+    assert bandwidth == pytest.approx(600 * math.sqrt((1 + (50 / 600) ** 2) * 10 ** 0.3 - 1), rel=0.02)
+
+
+def test_input_stage_roll_off_counts():
+    # the same pole on the input stage's side gives the same response
+    pole = 1 / (1 + 1j * IF_TONES / 600e6)
+    on_input = model.if_response_db(terms(), 0.02 * pole, np.full(IF_TONES.size, 300.0))
+    on_output = model.if_response_db(terms(), np.full(IF_TONES.size, 0.02), 300.0 * pole)
+    assert np.allclose(on_input, on_output)
+    assert on_input[-1] - on_input[0] == pytest.approx(10 * math.log10((1 + (50 / 600) ** 2) / (1 + (1000 / 600) ** 2)))
+
+
+@pytest.mark.parametrize("y, z", [
+    (np.full(20, 0.02), np.full(19, 300.0)),
+    (np.full(20, np.nan), np.full(20, 300.0)),
+    (np.zeros(20), np.full(20, 300.0)),
+    (np.full(20, 0.02), -np.ones(20) * np.inf),
+    (np.array([]), np.array([]))])
+def test_garbled_if_response_fails(y, z):
+    with pytest.raises(ValueError):
+        model.if_response_db(terms(), y, z)

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_plots.py: run folder readers and plots of tools/plots.py
 # ============================================================================
+import json
 import sys
 from pathlib import Path
 
@@ -113,4 +114,65 @@ def test_code_plot_from_model_runs(tmp_path):
 def test_code_plot_with_a_missing_code_fails(tmp_path):
     out = tmp_path / "code.png"
     assert plots.main(["code", str(model_folder(tmp_path, drop=7)), str(out)]) == 1
+    assert not out.exists()
+
+
+# ----------------------------------------------------------------------------
+# model curves drawn over the transistors
+# ----------------------------------------------------------------------------
+
+def model_terms(root, s11=None, response=None):
+    """A model run folder for corner tt holding only terms.json."""
+    folder = root / "model_terms" / "tt"
+    folder.mkdir(parents=True)
+    if s11 is None:
+        s11 = {"freqs_hz": [0.4e9, 2.5e9], **{str(code): [-20.0, -20.0] for code in range(16)}}
+        s11["3"] = [-11.0, -16.0]
+        s11["12"] = [-15.0, -13.0]
+    if response is None:
+        response = {"freqs_hz": [50e6, 100e6, 150e6], "gain_db": [9.5, 8.9, 6.0]}
+    (folder / "terms.json").write_text(json.dumps({"s11_db": s11, "if_response": response}))
+    return root / "model_terms"
+
+
+def test_model_s11_worst_over_codes_in_either_order(tmp_path):
+    # code 3 is worse at 0.4 GHz, code 12 at 2.5 GHz
+    freqs, worst = plots.read_model_s11(model_terms(tmp_path), "tt")
+    assert freqs == [0.4e9, 2.5e9]
+    assert worst == [-11.0, -13.0]
+
+
+def test_model_s11_without_every_code_fails(tmp_path):
+    s11 = {"freqs_hz": [0.4e9, 2.5e9], **{str(code): [-20.0, -20.0] for code in range(15)}}
+    with pytest.raises(ValueError, match="codes"):
+        plots.read_model_s11(model_terms(tmp_path, s11=s11), "tt")
+
+
+def test_model_if_response(tmp_path):
+    freqs, gains = plots.read_model_if(model_terms(tmp_path), "tt")
+    assert freqs == [50, 100, 150]
+    assert gains == [9.5, 8.9, 6.0]
+
+
+def test_model_if_response_of_unequal_length_fails(tmp_path):
+    response = {"freqs_hz": [50e6, 100e6, 150e6], "gain_db": [9.5, 8.9]}
+    with pytest.raises(ValueError, match="IF response"):
+        plots.read_model_if(model_terms(tmp_path, response=response), "tt")
+
+
+def test_plots_with_model_curves(tmp_path):
+    model = str(model_terms(tmp_path))
+    assert plots.main(["s11", str(CASES / "plots_s11"), str(tmp_path / "s11.png"), "--model", model]) == 0
+    assert plots.main(["if", str(CASES / "plots_if"), str(tmp_path / "if.png"), "--model", model]) == 0
+    check_png(tmp_path / "s11.png")
+    check_png(tmp_path / "if.png")
+
+
+def test_missing_model_terms_fail(tmp_path):
+    out = tmp_path / "s11.png"
+    assert plots.main(["s11", str(CASES / "plots_s11"), str(out), "--model", str(tmp_path / "none")]) == 1
+    assert not out.exists()
+    bad = model_terms(tmp_path)
+    (bad / "tt" / "terms.json").write_text("{")
+    assert plots.main(["if", str(CASES / "plots_if"), str(out), "--model", str(bad)]) == 1
     assert not out.exists()

@@ -4,6 +4,7 @@
 # ============================================================================
 import argparse
 import io
+import json
 import math
 import re
 import sys
@@ -96,8 +97,46 @@ def figures(path):
     return found
 
 
-def caption(figure, bench_folder, kind):
-    figure.text(0.01, 0.01, f"Run folder {Path(bench_folder)}, {kind}", fontsize=7, color="0.3")
+def caption(figure, bench_folder, kind, model_folder=None):
+    text = f"Run folder {Path(bench_folder)}, {kind}"
+    if model_folder:
+        text += f"; dashed: model, {Path(model_folder)}"
+    figure.text(0.01, 0.01, text, fontsize=7, color="0.3")
+
+
+def model_terms(model_folder, corner):
+    """The model bench's terms.json of one corner; it must exist and parse."""
+    path = Path(model_folder) / corner / "terms.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"no model terms {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+def read_model_s11(model_folder, corner):
+    """Frequencies and the model's worst S11 at each over every code."""
+    curves = model_terms(model_folder, corner).get("s11_db")
+    if not curves or "freqs_hz" not in curves:
+        raise ValueError(f"the model terms of {corner} hold no S11 curves")
+    freqs = [float(f) for f in curves["freqs_hz"]]
+    codes = [key for key in curves if key != "freqs_hz"]
+    if sorted(int(code) for code in codes) != list(range(CODES)):
+        raise ValueError(f"the model's S11 of {corner} does not hold codes 0 to {CODES - 1}")
+    for code in codes:
+        if len(curves[code]) != len(freqs):
+            raise ValueError(f"the model's S11 of {corner}, code {code}, does not match its frequencies")
+    return freqs, [max(curves[code][index] for code in codes) for index in range(len(freqs))]
+
+
+def read_model_if(model_folder, corner):
+    """IF frequencies in MHz and the model's gains."""
+    response = model_terms(model_folder, corner).get("if_response")
+    if not response or len(response.get("freqs_hz", [])) != len(response.get("gain_db", [])) or \
+            len(response["freqs_hz"]) < 2:
+        raise ValueError(f"the model terms of {corner} hold no IF response")
+    return [f / 1e6 for f in response["freqs_hz"]], list(response["gain_db"])
 
 
 def save(figure, out):
@@ -196,18 +235,22 @@ def read_s11(path):
     return freqs, worst, len(sweeps)
 
 
-def plot_s11(bench_folder, out):
+def plot_s11(bench_folder, out, model_folder=None):
     folders = corners(bench_folder, "s11_sweep.dat")
     kind = netlist_kind(folders)
+    models = {folder.name: read_model_s11(model_folder, folder.name) for folder in folders} if model_folder else {}
 
     figure, axes = new_figure("S11, worst over every trim code and LO state",
                               "Frequency (GHz)", "S11 (dB)")
     for folder in folders:
         freqs, worst, _ = read_s11(folder / "s11_sweep.dat")
         axes.plot([freq / 1e9 for freq in freqs], worst, color=COLORS.get(folder.name), label=folder.name)
+        if folder.name in models:
+            freqs, worst = models[folder.name]
+            axes.plot([freq / 1e9 for freq in freqs], worst, color=COLORS.get(folder.name), linestyle="--")
     axes.axhline(limit("s11", "max"), color="black", linewidth=1, label="limit")
     axes.legend(fontsize=7)
-    caption(figure, bench_folder, kind)
+    caption(figure, bench_folder, kind, model_folder)
     save(figure, out)
 
 
@@ -228,9 +271,10 @@ def read_if(path):
     return [f for f, _ in tones], [g for _, g in tones], found["bw_mhz"], lower_bound
 
 
-def plot_if(bench_folder, out):
+def plot_if(bench_folder, out, model_folder=None):
     folders = corners(bench_folder, "post.log")
     kind = netlist_kind(folders)
+    models = {folder.name: read_model_if(model_folder, folder.name) for folder in folders} if model_folder else {}
 
     figure, axes = new_figure("IF response, 3 dB bandwidth marked", "IF frequency (MHz)",
                               "Conversion gain (dB)")
@@ -240,9 +284,11 @@ def plot_if(bench_folder, out):
         mark = "\u2265" if lower_bound else ""
         axes.plot(freqs, gains, color=color, label=f"{folder.name}, {mark}{bandwidth:.0f} MHz")
         axes.plot([bandwidth], [gains[0] - 3], marker="v", color=color, markersize=7)
+        if folder.name in models:
+            axes.plot(*models[folder.name], color=color, linestyle="--")
     axes.axvline(limit("if_bandwidth", "min"), color="black", linewidth=1, label="bandwidth limit")
     axes.legend(fontsize=7)
-    caption(figure, bench_folder, kind)
+    caption(figure, bench_folder, kind, model_folder)
     save(figure, out)
 
 
@@ -300,9 +346,15 @@ def main(argv=None):
     parser.add_argument("plot", choices=sorted(PLOTS))
     parser.add_argument("folder", help="a bench's folder, holding one folder for each corner")
     parser.add_argument("out", help="PNG to write")
+    parser.add_argument("--model", help="the model bench's folder, whose curves are drawn dashed (s11, if)")
     args = parser.parse_args(argv)
+    if args.model and args.plot not in ("s11", "if"):
+        parser.error("--model goes with the s11 and if plots")
     try:
-        PLOTS[args.plot](args.folder, args.out)
+        if args.model:
+            PLOTS[args.plot](args.folder, args.out, args.model)
+        else:
+            PLOTS[args.plot](args.folder, args.out)
     except (OSError, ValueError, KeyError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

@@ -51,14 +51,14 @@ corner's own supply and temperature.
 | S11, 0.4 to 2.5 GHz, every code | <= -9 dB | -11.90 dB | ff_cold | met |
 | IIP3 at the trimmed code | >= -10 dBm | -2.80 dBm | ss_cold | met |
 | IF 3 dB bandwidth | >= 200 MHz | 734 MHz | ss_hot | met |
-| Low-voltage yield, 10 mismatch samples | >= 7 dB | 8.21 dB | ss_hot, sample 3 | met |
+| Low-voltage yield, 10 mismatch samples | >= 7 dB | 8.27 dB | ss_hot, sample 5 | met |
 | Supply current at code 15 | <= 13 mA | 7.20 mA | tt | met |
 | Whole circuit at code 5, typical | >= 8 dB | 9.67 dB | tt | met |
 | Whole circuit at code 5, every corner | >= 6 dB | 8.95 dB | ss_hot | met |
 | Phase margin of the VB loop, codes 0 and 15 | >= 45 deg | no crossing at code 15 | ss_hot, ss_cold | missed (63.8 to 67.1 deg at tt) |
 | I0 after a supply ramp from 0 V | within 2 % | 0.000 % | every corner | met |
-| Model against transistors | <= 0.5 dB | | | not built |
-| DSB noise figure, .noise estimate (stretch) | <= 14 dB | 15.71 dB | ff_cold | missed (tt 14.69 dB) |
+| Model against transistors, code 5 | <= 0.5 dB | 0.28 dB | ss_cold | met (0.08 dB at tt) |
+| DSB noise figure, .noise estimate (stretch) | <= 14 dB | 14.71 dB | ss_hot | missed (tt 13.76 dB) |
 | LO-to-IF isolation, 10 samples (stretch) | >= 40 dB | 34.75 dB | tt, sample 8 | missed (43.98 dB with no mismatch) |
 
 The same rows on the schematic core (`signoff sim signoff/anamix.toml trim
@@ -75,7 +75,7 @@ shows; at ss the schematic core trims to code 0 and is out of range.
 | LO-to-IF isolation, tt, no mismatch | 43.98 dB | 40.97 dB |
 
 The yield and isolation figures cover the ten fixed-seed mismatch samples
-that CI runs, and those ten only; at ss_hot the ten give 8.21 to 8.87 dB. In
+that CI runs, and those ten only; at ss_hot the ten give 8.27 to 8.79 dB. In
 the review of the first version, these ten seeds gave a gain spread of
 0.11 dB where runs on other seeds gave 0.28 dB (schematic), so the ten can
 understate the spread.
@@ -85,7 +85,7 @@ headroom of M5, M8 and the quad, VB regulation, I0 over supply, branch
 balance, LO offset, nominal LO isolation, settling, trim error, trim range at
 the process and resistor crossings, DAC step and monotonicity, and the LO
 buffer's loop and start-up. Two are missed: the M5 margin is 21.7 mV at
-ss_cold (46.1 mV at ss_hot), and I0 rises 1.03 % from 1.62 to 1.98 V at
+ss_cold (46.1 mV at ss_hot), and I0 rises 1.01 % from 1.62 to 1.98 V at
 ff_cold.
 
 The crossings of the specification's ranges (transistor corner, supply,
