@@ -93,10 +93,11 @@ the LO pins.
 The table gives the worst figure over the sign-off corners (tt 1.8 V 27 C;
 ss 1.62 V 85 C and -20 C with high resistors; ff 1.98 V -20 C with low
 resistors), with the core extracted (capacitance only) and lo_buffer,
-if_buffer and trim_bias as schematics. The figures come from
-`signoff run signoff/anamix.toml` in CI, except the model's agreement and the
-noise figure, which come from `signoff sim signoff/anamix.toml model` and
-`noise` at the four corners with the same benches.
+if_buffer and trim_bias as schematics. Every figure comes from one run of
+`signoff run signoff/anamix.toml` in CI, the model's agreement from the model
+bench and the noise figure from the noise bench of that run. The gain, offset
+and spread after trim at each process corner and over the mismatch samples
+are given in section 6.
 
 ======================== =========== =================== ============= ==============
 Row                      Limit       Worst (corner)      Typical (tt)  Status

@@ -973,8 +973,8 @@ the model is the chip of sample N of the trim bench.
 The model's first IF response took Commutation and A_if as flat over the IF
 band and the IF side from a held .ac run (a differential current into the IF
 nodes). It read 978 MHz of bandwidth at tt against 903 MHz from the
-if_bandwidth bench, and 8 to 15 % more at the other corners (model bench
-at the four corners, extracted core). A scratch copy of the bench's running
+if_bandwidth bench, 808 against 734 MHz at ss_hot and 941 against 815 MHz
+at ss_cold (model bench at the four corners, extracted core). A scratch copy of the bench's running
 deck at tt, with a second tail tone at 3.3 GHz, showed the running quad and
 followers losing 2.39 dB from 50 to 900 MHz, where the held run loses
 1.93 dB, so the loss sits on the IF side with the quad running. The IF side
