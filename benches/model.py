@@ -87,7 +87,8 @@ def fixture(held, tones=False):
     differential current can be fed into them. With held, lo_buffer drives
     two open nets and the quad gates are driven from the bench through 50 ohm
     at VDD plus and minus vd/2. Without it, the real LO drive runs the quad and the
-    RF pin is terminated in the source's 50 ohm.
+    RF pin is terminated in the source's 50 ohm; with tones, the tails carry the
+    IF response tones instead of the single tone at F_RF.
     """
     cards = []
     for card in top_body():
@@ -241,10 +242,10 @@ def held_control(codes, tail_levels):
                   "let i0 = i(vsense)/2",
                   f'echo "c{code}_i0 = $&i0"']
 
-        # the port and the tail voltage driven from the pin, the tail voltage
-        # driven by a differential tail current, whose ratio is the input
-        # stage's Norton current into the tails, and the IF node driven by a
-        # differential current
+        # the port over the match band and the tail voltage driven from the
+        # pin, the tail voltage driven by a differential tail current, whose
+        # ratio is the input stage's Norton current into the tails, and the
+        # IF node driven by a differential current
         state = "p"
         lines += ["alter @vrf[acmag] = 1", "alter @iinp[acmag] = 0", "alter @iinn[acmag] = 0",
                   f"ac {PORT_SWEEP}",
