@@ -349,8 +349,8 @@ ss_lv_cold_lr                mV, M8 49.5 mV, no loop
 crossing_margin_quad         21.5 mV ff_hv_hot_lr        M5 and quad share about 93 mV         none
 crossing_gain                7.60 dB ff_lv_hot_hr        gain falls 1.5 dB from 27 to 85 C     none
                                                          at ff
-crossing_i0_supply           +8.28 % ss_lv_cold_lr,      VB at VDD; the reference's own        none
-                             +2.63 % ff hot              supply dependence at 85 C
+crossing_i0_supply           +8.33 % ss_lv_cold_lr,      VB at VDD; the reference's own        none
+                             +2.62 % ff hot              supply dependence at 85 C
 ============================ =========================== ===================================== ========
 
 Three attempts at the VB headroom were run on the schematic and are not
