@@ -68,10 +68,13 @@ production-trim: gds
 	$(PYTHON) tools/production_trim.py --corners build/signoff/trim_corners --samples build/signoff/trim_samples --out doc/production_trim.csv
 
 model-yield: gds
-	$(SIGNOFF) sim $(CONFIG) model_yield --corner ss_hot --samples 10 -j 4 --out build/signoff/yield_gain
-	$(SIGNOFF) sim $(CONFIG) model_yield --corner tt --samples 10 -j 4 --out build/signoff/yield_isolation
-	$(PYTHON) tools/model_yield.py --gain build/signoff/yield_gain/spec/model_yield \
-		--isolation build/signoff/yield_isolation/spec/model_yield --out doc/model_yield.csv
+	$(SIGNOFF) sim $(CONFIG) model_yield --corner tt --samples 10 -j 4 --out build/signoff/yield_tt
+	$(SIGNOFF) sim $(CONFIG) model_yield --corner ss_hot --samples 10 -j 4 --out build/signoff/yield_ss_hot
+	$(SIGNOFF) sim $(CONFIG) model_yield --corner ff_cold --samples 10 -j 4 --out build/signoff/yield_ff_cold
+	$(PYTHON) tools/model_yield.py \
+		--gain build/signoff/yield_tt/spec/model_yield build/signoff/yield_ss_hot/spec/model_yield \
+		       build/signoff/yield_ff_cold/spec/model_yield \
+		--isolation build/signoff/yield_tt/spec/model_yield --out doc/model_yield.csv
 
 im3-slope: gds
 	$(SIGNOFF) sim $(CONFIG) im3_slope --corner tt,ff_cold,ss_cold

@@ -136,7 +136,7 @@ class Testbench:
 # found from the gate and channel nets of mixer_core. Internal nets of an
 # instance take its name as a prefix (xin_s5), as in the extracted netlist.
 CORE = "xdut.xcore"
-NFET = "sky130_fd_pr__nfet_01v8"
+NFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 CORE_DEVICES = {
     "m5": ("vb",     "taila",  "xin_s5"),
     "m7": ("xin_g6", "xin_d7", "vss"),
@@ -199,8 +199,8 @@ def _devices(subcircuits, name, path, nets, prefix, found):
                 raise ValueError(f"{words[0]} gives {len(nodes)} nodes to {model}")
             _devices(subcircuits, model, f"{path}.{words[0]}", dict(zip(inner_ports, nodes)),
                      f"{prefix}{words[0]}_", found)
-        elif model == NFET:
-            found.append((f"m.{path}.{words[0]}.m{NFET}", nodes, params.get("w")))
+        elif model in NFETS:
+            found.append((f"m.{path}.{words[0]}.m{model}", nodes, params.get("w")))
 
 
 def core_probes(netlist_text, cell="mixer_core"):
@@ -217,7 +217,7 @@ def core_probes(netlist_text, cell="mixer_core"):
         matches = [(device, nodes[0] != drain, width) for device, nodes, width in found
                    if nodes[1] == gate and {nodes[0], nodes[2]} == {drain, source}]
         if not matches:
-            raise ValueError(f"no {NFET} in {cell} with gate {gate} between {drain} and {source}")
+            raise ValueError(f"no nfet in {cell} with gate {gate} between {drain} and {source}")
         if len({width for _, _, width in matches}) != 1:
             raise ValueError(f"the fingers of {role} differ in width")
         device, reversed_, _ = min(matches, key=lambda match: match[1])

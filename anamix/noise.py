@@ -32,7 +32,7 @@ OPTIONAL_IF  = ("dummy",)
 BLOCK_GROUPS = {"xbias": "bias", "xif": "followers", "xlo": "lo"}
 
 CORE_PATH   = "xdut.xcore"
-NFET        = "sky130_fd_pr__nfet_01v8"
+NFETS       = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 QUAD_GATES  = {"lop_i", "lon_i"}
 INPUT_GATES = {"vb", "vc", "xin_g6"}
 CORE_MODELS = {
@@ -287,7 +287,7 @@ def _core_devices(subcircuits, name, path, nets, prefix, groups):
                 raise ValueError(f"{words[0]} gives {len(nodes)} nodes to {model}")
             _core_devices(subcircuits, model, instance, dict(zip(inner, nodes)),
                           f"{prefix}{words[0]}_", groups)
-        elif model == NFET:
+        elif model in NFETS:
             groups[instance] = _nfet_group(instance, nodes)
         elif model in CORE_MODELS:
             groups[instance] = CORE_MODELS[model]

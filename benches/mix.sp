@@ -25,16 +25,16 @@ CRF  rf_ac rf 10p
 * ----------------------------------------------------------------------------
 .control
 save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i)
-save @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmdc.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmdc.msky130_fd_pr__nfet_01v8[id]
 tran 1p 50n 0 4p
 
 * capture and settling check: two IF periods after 10 ns
 wrdata mix_tran.dat v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i)
 
-* VB regulation, replica current against six times the DAC current
-meas tran i_replica avg @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8[id] from=10n to=50n
+* VB regulation, replica current against 24 times the DAC current
+meas tran i_replica avg @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8_lvt[id] from=10n to=50n
 meas tran i_dac avg @m.xdut.xbias.xmdc.msky130_fd_pr__nfet_01v8[id] from=10n to=50n
-let vb_regulation_error_pct = 100*(i_replica/(6*i_dac) - 1)
+let vb_regulation_error_pct = 100*(i_replica/(24*i_dac) - 1)
 echo "vb_regulation_error_pct = $&vb_regulation_error_pct"
 
 * supply current at the highest code

@@ -38,13 +38,15 @@ XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32 
 * constant-gm reference
 * ----------------------------------------------------------------------------
 
-* XMR1 and XMR2 share the length of M5 and M6 and run at about half their
-* current density, where I0 rose most steeply with temperature. The gm they
-* set follows 1/XRR, a res_high_po like R_L, over temperature and corner.
-XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16
-XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.15 w=32  nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9   $ 4x XMR1, body on source
-XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=1 l=11.5   $ sets I0, about 16 uA
-XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=32  nf=4  ad=4.64  as=6.96  pd=1.16  ps=17.74  $ long, little DIBL
+* The gm that XMR1 and XMR2 set follows 1/XRR, a res_high_po like R_L, over
+* temperature and corner. Their offset set most of the DAC current's spread
+* (4.8 % at one sigma with 8/0.15 and 32/0.15), so they are sixteen times that
+* area at the same W/L, with XRR at an eighth. At 0.3 um the reference rises
+* about 0.24 %/K, against 0.11 %/K at 0.15 um.
+XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.3  w=128 nf=16 ad=18.56 as=19.72 pd=4.64  ps=18.85
+XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.3  w=512 nf=64 ad=74.24 as=75.4  pd=18.56 ps=30.74  $ 4x XMR1, body on source
+XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=8 l=11.5   $ sets the reference, about 128 uA
+XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=256 nf=32 ad=37.12 as=38.28 pd=9.28  ps=17.74  $ long, little DIBL
 
 * The start-up current flows through XMCR into XMR1, so the reference can never
 * rest at zero current, and it also sets the gate of the cascode XMR2C.
@@ -52,22 +54,22 @@ XMSU   NCR   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29 
 XMCR   NCR   NCR   NR    VSS  sky130_fd_pr__nfet_01v8 l=1    w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16   $ weak inversion
 
 * cascoded PMOS mirror, equal branch currents over supply
-XMRPA  NAC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMRPAC NR    PCAS  NAC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
-XMRPB  NBC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMRPBC NB    PCAS  NBC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
+XMRPA  NAC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=32 ad=23.2  as=24.65 pd=9.28  ps=11.74
+XMRPAC NR    PCAS  NAC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=320 nf=32 ad=46.4  as=49.3  pd=9.28  ps=21.74
+XMRPB  NBC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=32 ad=23.2  as=24.65 pd=9.28  ps=11.74
+XMRPBC NB    PCAS  NBC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=320 nf=32 ad=46.4  as=49.3  pd=9.28  ps=21.74
 
 * The follower closes the PMOS diode a Vgs above its gate, which leaves room
 * for the cascode XMR2C at 1.62 V. The diode node NB has a high impedance, so
 * XCNB makes it the dominant pole of that local loop, well below the pole at PR.
-XMRF   VDD   NB    PR    PR   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=1.16  ps=8.32   $ body on source
-XMRFN  PR    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=8   nf=8  ad=1.16  as=1.45  pd=2.32  ps=4.9    $ 25 uA
-XCNB   NB    VSS   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XMRF   VDD   NB    PR    PR   sky130_fd_pr__nfet_01v8 l=0.5 w=48  nf=16 ad=6.96  as=7.54  pd=4.64  ps=8.32   $ body on source
+XMRFN  PR    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=9.28  ps=9.86   $ 100 uA
+XCNB   NB    VSS   sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 
 * copy into the DAC reference
-XMTP   NTC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMTPC  NT    PCAS  NTC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=1.16  ps=21.74
-XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=42  nf=21 ad=6.38  as=6.38  pd=10.38 ps=10.38  $ 21 DAC units
+XMTP   NTC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=32 ad=23.2  as=24.65 pd=9.28  ps=11.74
+XMTPC  NT    PCAS  NTC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=320 nf=32 ad=46.4  as=49.3  pd=9.28  ps=21.74
+XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=360 nf=180 ad=52.2  as=52.49 pd=52.2  ps=52.49  $ 180 DAC units
 
 * ----------------------------------------------------------------------------
 * trim DAC
@@ -90,24 +92,41 @@ XMDC   X     NCAS  DS    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=2  ad=1.16 
 * VB regulation loop
 * ----------------------------------------------------------------------------
 
-* XM7S copies the replica's XM6R under a long cascode. XMPS mirrors that
-* copy, and XMPX returns a sixth of it to X, which settles where it equals the
-* DAC current.
+* The replica current leaves XMQR's drain straight into the PMOS diode at PS.
+* XMPS mirrors it, and XMPX returns a 24th of it to X, which settles where it
+* equals the DAC current. A Vgs copy of XM6R, near gm/ID 17, moved I0 by 7.5 %
+* (one sigma) with mismatch.
 * The sky130 models shift the current of a device with its finger count,
 * differently at each process corner, so every ratio here is made of
 * repeated instances of one geometry.
-XM7S   D7S   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32  $ equal to XM6R
-XM8S   PS    VCL   D7S   D7S  sky130_fd_pr__nfet_01v8 l=1    w=60 nf=12 ad=8.7   as=9.57  pd=3.48  ps=13.1   $ 3x XM8L
 XMPS0  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPS1  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPS2  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPS3  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPS4  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPS5  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS6  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS7  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS8  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS9  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS10  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS11  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS12  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS13  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS14  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS15  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS16  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS17  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS18  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS19  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS20  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS21  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS22  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS23  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPX   Y     PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 * Each mirror device has a cascode of one geometry with its gate at PG, so the
 * drains PSI and Y sit a Vsg of equal density above PG, within 10 mV at every
-* corner and supply, whatever PS and X do. Without the six on the sense side,
+* corner and supply, whatever PS and X do. Without the 24 on the sense side,
 * PS (a Vgs of XMLS above PG) and Y differed by up to 230 mV over the corners.
 XMPSC0 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
 XMPSC1 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
@@ -115,18 +134,28 @@ XMPSC2 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6 
 XMPSC3 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
 XMPSC4 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
 XMPSC5 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC6 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC7 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC8 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC9 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC10 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC11 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC12 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC13 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC14 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC15 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC16 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC17 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC18 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC19 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC20 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC21 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC22 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC23 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
 XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
 
-* XM8S is long, so PS, which follows VDD, no longer reaches D7S through DIBL.
-* Its gate VCL sits a long-device Vgs above a diode at the density of XM6R,
-* so D7S stays at the level of G6R.
-XMPL0  VCL   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPL1  VCL   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XM8L   VCL   VCL   D7L   D7L  sky130_fd_pr__nfet_01v8 l=1    w=20 nf=4  ad=2.9   as=3.48  pd=1.16  ps=7.74
-XM6L   D7L   D7L   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ XM6R density
-
-* The follower lifts PS a Vgs above the mirror gate. A plain PMOS diode
-* would leave PS near 0.5 V at 1.62 V and -20 C, below what XM8S needs.
+* The follower lifts PS a Vgs above the mirror gate, which keeps XMQR in
+* saturation with its drain at PS.
 XMLS   VDD   PS    PG    PG   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=1.16  ps=8.32   $ body on source, so PS - PG does not follow VDD
 XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=9.28  ps=9.86   $ 100 uA
 XCPS   PS    VSS   sky130_fd_pr__cap_mim_m3_1 w=45 l=45
@@ -143,43 +172,41 @@ XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * VB replica
 * ----------------------------------------------------------------------------
 
-* 1/8 of XM5, XM6, with eight R1 copies in series per resistor
-* XMQR stands for the on quad device, gate at VDD, so the drain of XM5R follows
-* VDD as the tail does. The running LO lifts the on gate above VDD, so XMQR is
-* four times a 1/8 copy, which puts TR at the mean level of TAILA. A narrower
-* XMQR left XM5R in triode at 1.62 V and I0 6 % high there.
-XMQR   VB    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8  ad=4.64  as=5.8   pd=2.32  ps=10.9
-XM5R   TR    VB    S5R   S5R  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32
-XR1R0 S5R R1R1 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR1R1 R1R1 R1R2 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR1R2 R1R2 R1R3 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR1R3 R1R3 R1R4 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR1R4 R1R4 R1R5 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR1R5 R1R5 R1R6 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR1R6 R1R6 R1R7 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR1R7 R1R7 RFR sky130_fd_pr__res_generic_po w=4 l=2.4
-XR2R0 RFR R2R1 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR2R1 R2R1 R2R2 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR2R2 R2R2 R2R3 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR2R3 R2R3 R2R4 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR2R4 R2R4 R2R5 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR2R5 R2R5 R2R6 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR2R6 R2R6 R2R7 sky130_fd_pr__res_generic_po w=4 l=2.4
-XR2R7 R2R7 G6R sky130_fd_pr__res_generic_po w=4 l=2.4
-XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32
+* 1/2 of XM5, XM6, with two R1 copies in series per resistor. At 1/8 the
+* replica's own offset moved I0 by about 3 % (one sigma).
+* XMQR stands for the on quad device, gate at VDD. It runs in saturation with
+* its drain at PS, not at VB, so TR sits a quad Vgs under VDD at both supply
+* ends and XM5R sees the same rise of Vds as M5 whatever VB does. Three times
+* a 1/2 copy of the quad puts TR under the mean of TAILA: at four times, I0
+* rose 1.09 % from 1.62 to 1.98 V at ss, -20 C, because the tail dips at the
+* LO crossings and the replica does not.
+XMQR   PS    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24 ad=13.92 as=14.5  pd=6.96  ps=12.76
+XM5R   TR    VB    S5R   S5R  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=120 nf=24 ad=17.4 as=18.125 pd=6.96 ps=12.25
+XR1R0 S5R R1R1 sky130_fd_pr__res_generic_po w=12 l=7.2
+XR1R1 R1R1 RFR sky130_fd_pr__res_generic_po w=12 l=7.2
+XR2R0 RFR R2R1 sky130_fd_pr__res_generic_po w=12 l=7.2
+XR2R1 R2R1 G6R sky130_fd_pr__res_generic_po w=12 l=7.2
+XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=120 nf=24 ad=17.4 as=18.125 pd=6.96 ps=12.25
+
+* Load of the pass device, not sensed: a 1/8 stack from VB with no quad copy
+* and the sixteen R1 copies in one resistor. It keeps the pole at VB, which
+* lost its DC path when XMQR left it.
+XM5B   VB    VB    S5B   S5B  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32
+XRB    S5B   G6B   sky130_fd_pr__res_generic_po w=4 l=38.4
+XM6B   G6B   G6B   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32
 
 * ----------------------------------------------------------------------------
 * VC replica
 * ----------------------------------------------------------------------------
 
-* One third of the VB replica current. XMQC puts the drain of XM8R at the mean
+* One twelfth of the VB replica current. XMQC puts the drain of XM8R at the mean
 * level of TAILB, as XMQR does for TR, so the replica copies the DIBL of M8.
 * XMPK keeps VC alive at power-up, while XMPS is still off.
 XMPC0  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPC1  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
 XMPK   VC    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.6 uA start-up
 XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3  ad=1.74  as=2.32  pd=0.87  ps=9.74   $ as XMQR
-XM8R   T8R   VC    D7R   D7R  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M8 density
-XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M6 density
+XM8R   T8R   VC    D7R   D7R  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=15 nf=3  ad=2.175 as=2.9   pd=0.87  ps=8.74   $ two thirds of M8's density, against M8's own DIBL
+XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M6 density
 
 .ends trim_bias

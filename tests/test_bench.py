@@ -104,9 +104,9 @@ MIX_CONTROL = ".control\nsave v(if_p)\ntran 1p 50n\nwrdata mix_tran.dat v(if_p)\
 
 def test_probes_in_the_schematic():
     probes = bench.core_probes(SCHEMATIC)
-    assert probes["m5"] == bench.Probe("m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8", 1, False)
-    assert probes["m7"].device == "m.xdut.xcore.xin.xm7.msky130_fd_pr__nfet_01v8"
-    assert probes["m8"].device == "m.xdut.xcore.xin.xm8.msky130_fd_pr__nfet_01v8"
+    assert probes["m5"] == bench.Probe("m.xdut.xcore.xin.xm5.msky130_fd_pr__nfet_01v8_lvt", 1, False)
+    assert probes["m7"].device == "m.xdut.xcore.xin.xm7.msky130_fd_pr__nfet_01v8_lvt"
+    assert probes["m8"].device == "m.xdut.xcore.xin.xm8.msky130_fd_pr__nfet_01v8_lvt"
     assert probes["m1"].device == "m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8"
     assert probes["m4"].device == "m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8"
 
@@ -118,6 +118,22 @@ def test_probes_in_an_extraction():
     assert probes["m8"].device == "m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8"
     assert probes["m1"] == bench.Probe("m.xdut.xcore.x8.msky130_fd_pr__nfet_01v8", 2, False)
     assert probes["m4"] == bench.Probe("m.xdut.xcore.x13.msky130_fd_pr__nfet_01v8", 2, False)
+
+
+def test_low_threshold_probes_in_an_extraction():
+    text = (CASES / "extracted_core.spice").read_text()
+    text = text.replace("X1 taila VB xin_s5 xin_s5 sky130_fd_pr__nfet_01v8 ",
+                        "X1 taila VB xin_s5 xin_s5 sky130_fd_pr__nfet_01v8_lvt ")
+    probes = bench.core_probes(text)
+    assert probes["m5"].device == "m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8_lvt"
+    assert probes["m1"].device == "m.xdut.xcore.x8.msky130_fd_pr__nfet_01v8"
+
+
+def test_other_nfet_models_are_not_probed():
+    text = SCHEMATIC.replace("XM5  TAILA VB S5 S5 sky130_fd_pr__nfet_01v8_lvt",
+                             "XM5  TAILA VB S5 S5 sky130_fd_pr__nfet_g5v0d10v5")
+    with pytest.raises(ValueError, match="gate vb"):
+        bench.core_probes(text)
 
 
 @pytest.mark.parametrize("change", [

@@ -18,6 +18,7 @@ LAYERS = {
     "licon":   (66, 44),
     "npc":     (95, 20),
     "nsdm":    (93, 44),
+    "lvtn":    (125, 44),
     "psdm":    (94, 20),
     "rpm":     (86, 20),
     "li":      (67, 20),
@@ -54,6 +55,7 @@ BAR_GAP     = 0.40
 BAR_HEIGHT  = 0.37
 TAP_WIDTH   = 0.41
 IMPLANT     = 0.125
+LVT_CLEAR   = 0.30
 RING_CLEAR  = 1.00
 
 
@@ -381,7 +383,7 @@ def quad_pair(canvas, side):
 
 
 def input_device(canvas, side):
-    """M5 (left) or M8 (right): 48 fingers, body on the source, mirrored."""
+    """M5 (left) or M8 (right): 48 low-threshold fingers, body on the source, mirrored."""
     fingers = 48
     width = fingers * PITCH + SD_WIDTH
     x0 = -X_INPUT - width if side < 0 else X_INPUT
@@ -394,6 +396,7 @@ def input_device(canvas, side):
         reach = {source: (x0 - RING, X_SIDE + 0.5), drain: (x0, X_TAIL + 0.5)}
     rows = [(source, 0.25, 2.3), (drain, 2.7, 4.75)]
     device = isolated_nfet(canvas, x0, 0, INPUT_W, sd_nets, ["top"] * fingers, rows, reach)
+    canvas.rect("lvtn", device["outline"].grow(LVT_CLEAR))
     for ring_side in device["pring"][2:]:
         tie(canvas, device["rows"][source], ring_side)
     bar = device["bars"]["top"]
@@ -407,8 +410,8 @@ def input_device(canvas, side):
 
 
 def mirror_pair(canvas):
-    """M6 and M7 in common centroid (ABBA by units), one dummy at each end
-    with gate, source and body on VSS."""
+    """M6 and M7 in common centroid (ABBA by units), low threshold, one dummy
+    at each end with gate, source and body on VSS."""
     pattern = "ABBA" * 12
     sd_nets, gate_sides = ["VSS", "VSS"], ["bottom"]
     for kind in pattern:
@@ -421,6 +424,7 @@ def mirror_pair(canvas):
     reach = {"VSS": (x0 - RING, x1 + RING), "D7": (x0, X_SIDE + 0.5), "G6": (-X_SIDE - 0.5, x1)}
     rows = [("VSS", 0.25, 1.5), ("D7", 1.85, 3.1), ("G6", 3.45, 4.75)]
     device = mosfet(canvas, x0, Y_MIRROR, INPUT_W, sd_nets, gate_sides, rows, reach)
+    canvas.rect("lvtn", device["outline"].grow(LVT_CLEAR))
     diff = device["diff"]
     ring = tap_ring(canvas, device["outline"].grow(RING), "psdm")
     for ring_side in ring[2:]:
@@ -506,10 +510,10 @@ def draw(path):
     for line in (input_vdd, quad_vdd, vdd_line):
         canvas.via2(Box(spine.x0, line.y0, spine.x1, line.y1))
 
-    # R1 and R2 side by side, RF on the left
-    r1 = res_generic_po(canvas, -41.4, -0.5, 4.0, 2.4)
-    r2 = res_generic_po(canvas, -41.4, -5.5, 4.0, 2.4)
-    rf = canvas.rect("met1", Box(-44.5, r2[0].y0, r1[0].x0 + 0.5, r1[0].y1))
+    # R1 and R2 stacked, RF on the left; 12 um wide for matching
+    r1 = res_generic_po(canvas, -46.2, -0.5, 12.0, 7.2)
+    r2 = res_generic_po(canvas, -46.2, -13.0, 12.0, 7.2)
+    rf = canvas.rect("met1", Box(-49.3, r2[0].y0, r1[0].x0 + 0.5, r1[0].y1))
     canvas.via1(Box(r1[1].x0, m5["rows"]["S5"].y0, r1[1].x1, m5["rows"]["S5"].y1))
     g6_stub = canvas.rect("met2", Box(r2[1].x0, r2[1].cy - 0.75, -X_SIDE + 0.5, r2[1].cy + 0.75))
     canvas.via1(Box(r2[1].x0, g6_stub.y0, r2[1].x1, g6_stub.y1))

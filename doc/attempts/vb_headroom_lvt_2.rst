@@ -8,7 +8,10 @@ Second attempt at the VB headroom with a low-threshold input stage
 Change
 ------
 
-The cells of this attempt are kept on the branch attempt-lvt (commit 681db29), not on main.
+The attempt was first run from a branch that never landed. Its netlist change
+was later rebuilt on main from the table below, and is kept beside this
+record as vb_headroom_lvt_2.patch (rf_input and trim_bias, with XMT at the 25
+units that the first low-threshold attempt set).
 
 The first attempt (vb_headroom_lvt.rst) built M5 to M8 as
 sky130_fd_pr__nfet_01v8_lvt at half the width. It missed i0_supply at tt,
