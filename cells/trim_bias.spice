@@ -69,7 +69,7 @@ XCNB   NB    VSS   sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 * copy into the DAC reference
 XMTP   NTC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=32 ad=23.2  as=24.65 pd=9.28  ps=11.74
 XMTPC  NT    PCAS  NTC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=320 nf=32 ad=46.4  as=49.3  pd=9.28  ps=21.74
-XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=360 nf=180 ad=52.2  as=52.49 pd=52.2  ps=52.49  $ 180 DAC units
+XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=352 nf=176 ad=51.04 as=51.33 pd=51.04 ps=51.33  $ 176 DAC units
 
 * ----------------------------------------------------------------------------
 * trim DAC
@@ -176,11 +176,11 @@ XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * replica's own offset moved I0 by about 3 % (one sigma).
 * XMQR stands for the on quad device, gate at VDD. It runs in saturation with
 * its drain at PS, not at VB, so TR sits a quad Vgs under VDD at both supply
-* ends and XM5R sees the same rise of Vds as M5 whatever VB does. Three times
-* a 1/2 copy of the quad puts TR under the mean of TAILA: at four times, I0
-* rose 1.09 % from 1.62 to 1.98 V at ss, -20 C, because the tail dips at the
-* LO crossings and the replica does not.
-XMQR   PS    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24 ad=13.92 as=14.5  pd=6.96  ps=12.76
+* ends and XM5R sees the same rise of Vds as M5 whatever VB does. Five times
+* a 1/2 copy of the quad puts TR about 55 mV under the mean of TAILA at ss,
+* -20 C, 1.62 V. At three times XM5R neared triode there, and I0 fell 1.5 %
+* from 1.62 to 1.98 V with low resistors.
+XMQR   PS    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=40 ad=23.2  as=23.78 pd=11.6  ps=16.82
 XM5R   TR    VB    S5R   S5R  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=120 nf=24 ad=17.4 as=18.125 pd=6.96 ps=12.25
 XR1R0 S5R R1R1 sky130_fd_pr__res_generic_po w=12 l=7.2
 XR1R1 R1R1 RFR sky130_fd_pr__res_generic_po w=12 l=7.2

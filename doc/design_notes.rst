@@ -987,3 +987,71 @@ The port sweep first ran as a separate .ac run at each code. Each .ac run
 solves the operating point again, and the sixteen extra solutions cost about
 23 s a corner, so the port sweep now replaces the held state's first .ac
 run, whose 50 MHz grid holds 2.45 GHz.
+
+13 Third version: low-threshold stage, I0 spread and trim range
+===============================================================
+
+M5 to M8 are nfet_01v8_lvt at 240 um, drawn under the lvtn implant, with the
+replica of the second low-threshold attempt. The vb_loop, trim and crossing
+runs below are on the extracted core, with lo_buffer, if_buffer and trim_bias
+as schematics.
+
+The replica was first rebuilt on main from its record alone and picked code 0
+at tt (10.01 dB, out of range), where the record gives code 2. The record
+keeps XMT at the 25 units that the first low-threshold attempt set, which
+its table of changes does not list. With XMT at 25 units the rebuilt change
+gave the record's margins at ss_hot and ss_cold to 0.1 mV. The patch beside
+the record now holds that change.
+
+The sense pair XM6R and XM7S copied the replica's current through a Vgs near
+gm/ID 17, so 4 mV of offset moved I0 by 7.5 % (one sigma of vb_regulation's
+replica current over the ten samples of the mix bench at tt, schematic). The
+replica's current now leaves XMQR's drain straight into the PMOS diode at
+PS, so the loop compares the replica's own current with the DAC current.
+PS sits 0.22 V above TR at ff, -20 C, 1.98 V, which keeps XMQR in
+saturation.
+
+The rest of the spread was split by rerunning the ten samples with the
+mismatch of one block or device group switched off (copies of the kit's
+model subcircuits with MC_MM_SWITCH at zero, in the same netlist order, so
+that every other device draws the same values). With the sense fixed and a
+quarter-size replica, the gain at code 5 spread by 0.26 dB. R1 and R2 took
+42 % of the variance (3.9 % of resistance at 4/2.4 um), the replica pair
+XM5R and XM6R 26 %, the DAC feed XMTP 12 % and the constant-gm pair and DAC
+mirror most of the rest. The LO buffer and IF buffer took less than 1 %.
+R1 and R2 are now 12/7.2 um, the replica is half of M5 and M6, XMTP is a
+full copy of XMRPA, and XMR1 and XMR2 are 128/0.3 and 512/0.3 um with XRR at
+an eighth of its first value. The reference then rises about 0.24 %/K. The
+ten samples of the mix bench at tt, code 5 (``signoff sim
+signoff/anamix.toml mix --corner tt --samples 10``, extracted core) spread
+by 0.19 dB, against 0.30 dB for the drawn low-threshold stage with the
+first-size replica and sense pair.
+
+The ngspice runs of scratch copies at first lacked the sign-off .spiceinit,
+as in section 12. Without ngbehavior=hsa the kit's model gives a
+single-finger device 12 % less current than a multi-finger one of the same
+total width, which made the extracted core look 0.75 dB weaker than the
+schematic for that reason. With it the two forms agree, and the 0.75 dB
+between the extracted and the schematic core at tt comes from the wiring
+and well capacitance, as in section 8 (0.79 dB in the second version).
+
+The mix bench read the replica current of XM6R by its model name. After the
+stage moved to nfet_01v8_lvt the saved vector no longer existed, ngspice
+returned zero and vb_regulation read -100 %. The deck now names the
+low-threshold device, and its ratio follows the 24 sense units.
+
+The two-tone capture of the iip3 bench starts at 130 ns because the VB loop
+is kicked when the LO starts. In the first LO period the tails rise by about
+94 mV, the gate capacitance of M5 and M8 couples 0.8 mV onto VB and 1.7 mV
+onto VC, and X, VB, VC and I0 return as a nearly critically damped pair of
+poles set by XCX and XCB, with a decay time constant of 21 ns at tt and
+17 ns at ff_cold (copies of the two-tone decks of ``signoff sim
+signoff/anamix.toml iip3 --corner tt`` and ``--corner ff_cold`` on the
+schematic, with the bias nodes saved). The loop starts within 1 uV of its
+running value, NB_LO, NB_IF, the LO buffer's loop and the gate coupling
+settle within about 6 ns, and a static shift of the same size moves the IM3
+products by only 0.05 %. While it decays, though, the fundamentals carry a
+slow gain drift, and the IM3 bins moved 3 to 7 % between 50 to 90 and 90 to
+130 ns. With X held at its own operating point until 30 ns the bins agreed
+within 0.6 %. The bench keeps the late capture, since the hold would probe
+an internal node of trim_bias.

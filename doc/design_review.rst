@@ -9,8 +9,8 @@ anamix Design Review Record
 1 Findings
 ==========
 
-The plan was reviewed twice before design work, and its second version once,
-by reviewers who had only the requirements and the plan. Each finding below
+The plan was reviewed twice before design work, and its second and third
+versions once each, by reviewers who had only the requirements and the plan. Each finding below
 was worked as a concrete case.
 The table gives the failing case, its severity, the fix, and the test or run
 that covers it. Severity is *binding* where a binding row of the specification
@@ -176,3 +176,43 @@ fails but a margin used by other findings is lost.
        the bias network's noise (13.76 dB with and without it at tt, where
        the old held-state estimate counted 17.8 % from the bias network);
        ``tests/test_noise.py``.
+   * - R4-1
+     - With the low-threshold input stage, the IF-only trim error is 0.65 dB
+       at ss with low resistors, not the 0.57 dB budgeted at ff. With the
+       plan's shares, ss with low resistors at 1.98 V and -20 C sums to
+       9.5 + 0.65 + 0.10 + 0.10 + 0.20 = 10.55 dB, as the second low-threshold
+       attempt measured.
+     - binding
+     - The window's budget is tabulated at every case where the trim error,
+       supply and temperature push the same way, with the adopted stage's
+       measured trim errors and a one-sided temperature share (+0.05 dB cold,
+       -0.30 dB hot at tt).
+     - row crossing_gain at ss_hv_cold_lr and ff_lv_hot_hr (crossings
+       configuration); row trimmed_gain_window; the sixth window attempt,
+       with each term of the budget measured at its case.
+   * - R4-2
+     - Fifteen steps of at most 0.2 dB span 3.0 dB. The corners take about
+       1.4 dB of it, and the IF reading's sigma over mismatch was at least
+       0.26 dB, so four sigma on both sides needs about 3.3 dB.
+     - binding
+     - The spread of I0 is cut at its source (constant-gm pair, VB replica,
+       sense path, DAC feed and input resistors), and the DAC's base and span
+       are then set for four sigma of the remaining spread.
+     - gain_db sigma over the ten mismatch samples at tt (mix bench, rows
+       lo_if_isolation and conversion_gain samples); row trim_range; rows
+       trim_step and trim_monotonic (code_sweep); the production trim of
+       every sample at tt and ss_hot (``make production-trim``); the model
+       Monte Carlo's out-of-range share at tt, ss_hot and ff_cold (``make
+       model-yield``).
+   * - R4-3
+     - A sum of a constant-gm share (+0.20 %/K) and a Vgs-difference share
+       over res_high_po (at most +0.29 %/K) cannot give the +0.37 %/K that
+       holds Gin at tt, and a difference of the shares nearly doubles the
+       mismatch of the rising branch.
+     - binding
+     - The law stays a sum, set near +0.29 %/K, and temperature is budgeted
+       as +0.05 dB cold and -0.30 dB hot at tt. More gain at 85 C may come
+       from an LO swing that rises with temperature, with the quad gate
+       replica holding the quad's margin.
+     - row trimmed_gain_window (trim_window at tt, ss_hot and ff_cold) with
+       the drift split by term; row crossing_gain at the hot crossings.
