@@ -19,6 +19,10 @@ model_yield = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model_yield)
 
 
+# a fixed port table, so that the known answers do not move with the committed one
+FACTORS = {code: -0.1 * code for code in range(16)}
+
+
 def sample(scale=1.0, lo=(1e-3, 0.0)):
     """Terms whose gain rises 0.25 dB a code from about 8.4 dB; scale moves R_L."""
     def terms(code):
@@ -37,7 +41,7 @@ def test_vector_round_trip():
 
 def test_trim_picks_the_code_of_the_procedure():
     s = sample()
-    factors = trim.port_factors()
+    factors = FACTORS
     code, _, gain = model_yield.trimmed(model_yield.terms_of(model_yield.vector(s)), factors)
     estimates = [model.tester_estimate_db(model.Terms(**s["test"][str(c)]), factors) for c in range(16)]
     assert code == int(np.argmin(np.abs(np.array(estimates) - trim.TARGET_DB)))
@@ -84,7 +88,7 @@ def write_corner(root, corner, scales, numbers=None):
 
 
 def test_each_corner_gets_its_own_figures(tmp_path):
-    factors = trim.port_factors()
+    factors = FACTORS
     tt = write_corner(tmp_path, "tt", [0.97, 1.0, 1.03])
     ss_hot = write_corner(tmp_path, "ss_hot", [0.5, 0.52, 0.54])
 
@@ -152,7 +156,7 @@ def test_folder_mixing_corners_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_part_above_target_at_every_code_is_out_low(tmp_path):
-    factors = trim.port_factors()
+    factors = FACTORS
     draw = model_yield.terms_of(model_yield.vector(sample(2.0)))
     assert all(model.tester_estimate_db(draw["test"][code], factors) > trim.TARGET_DB for code in range(16))
 
@@ -164,7 +168,7 @@ def test_part_above_target_at_every_code_is_out_low(tmp_path):
 
 
 def test_part_below_target_at_every_code_is_out_high(tmp_path):
-    factors = trim.port_factors()
+    factors = FACTORS
     draw = model_yield.terms_of(model_yield.vector(sample(0.5)))
     assert all(model.tester_estimate_db(draw["test"][code], factors) < trim.TARGET_DB for code in range(16))
 
