@@ -8,9 +8,11 @@ anamix is a 2.4 GHz down-conversion Gilbert micromixer macro on SKY130 at 1.8 V.
 A class-AB micromixer input stage converts the single-ended RF voltage into two
 equal and opposite currents and presents a resistive 50 ohm match. A
 double-balanced NMOS quad, switched by a buffered LO, commutates them into
-res_high_po loads, and NMOS source followers drive the differential IF. A 4-bit
-trim DAC sets the input-stage current and so the gain. The code is picked once,
-at test, for 9.5 dB.
+res_high_po loads, and NMOS source followers drive the differential IF. The
+input stage uses low-threshold devices, so that its gate bias VB stays under
+VDD at 1.62 V on slow silicon. A 4-bit trim DAC sets the input-stage current
+through a regulated replica, and so the gain. The code is picked once, at
+test, for 9.5 dB.
 
 ::
 
@@ -94,28 +96,28 @@ The table gives the worst figure over the sign-off corners (tt 1.8 V 27 C;
 ss 1.62 V 85 C and -20 C with high resistors; ff 1.98 V -20 C with low
 resistors), with the core extracted (capacitance only) and lo_buffer,
 if_buffer and trim_bias as schematics. Every figure comes from one run of
-`signoff run signoff/anamix.toml` in CI, the model's agreement from the model
-bench and the noise figure from the noise bench of that run. The gain, offset
-and spread after trim at each process corner and over the mismatch samples
-are given in section 6.
+`signoff run signoff/anamix.toml` on commit c3d1c6f, the model's agreement
+from the model bench and the noise figure from the noise bench of that run.
+The gain, offset and spread after trim at each process corner and over the
+mismatch samples are given in section 6.
 
 ======================== =========== =================== ============= ==============
 Row                      Limit       Worst (corner)      Typical (tt)  Status
 ======================== =========== =================== ============= ==============
-Conversion gain          >= 8 dB     8.36 dB (ss_hot)    9.46 dB       met
-Trimmed gain window      9.5 +- 1 dB 8.36 to 11.15 dB    8.77 to 9.89  missed
-S11, 0.4 to 2.5 GHz      <= -9 dB    -11.90 dB (ff_cold) -14.46 dB     met
-IIP3, -30 dBm per tone   >= -10 dBm  -2.80 dBm (ss_cold) -1.39 dBm     met
-IF 3 dB bandwidth        >= 200 MHz  734 MHz (ss_hot)    903 MHz       met
-Low-voltage yield        >= 7 dB     8.27 dB (sample 5)  (ss_hot only) met
-Supply current, code 15  <= 13 mA    7.20 mA             7.20 mA       met
-Gain at code 5           >= 8 dB     9.67 dB             9.67 dB       met
-Gain at code 5, corners  >= 6 dB     8.95 dB (ss_hot)    9.67 dB       met
-VB loop phase margin     >= 45 deg   none at code 15, ss 63.8 deg      missed
+Conversion gain          >= 8 dB     8.31 dB (ss_hot)    9.56 dB       met
+Trimmed gain window      9.5 +- 1 dB 8.31 to 10.78 dB    8.92 to 9.96  missed
+S11, 0.4 to 2.5 GHz      <= -9 dB    -11.79 dB (ff_cold) -14.39 dB     met
+IIP3, -30 dBm per tone   >= -10 dBm  -3.55 dBm (ss_cold) -2.36 dBm     met
+IF 3 dB bandwidth        >= 200 MHz  729 MHz (ss_hot)    908 MHz       met
+Low-voltage yield        >= 7 dB     8.24 dB (sample 6)  (ss_hot only) met
+Supply current, code 15  <= 13 mA    7.60 mA             7.60 mA       met
+Gain at code 5           >= 8 dB     9.79 dB             9.79 dB       met
+Gain at code 5, corners  >= 6 dB     8.81 dB (ss_hot)    9.79 dB       met
+VB loop phase margin     >= 45 deg   73.9 deg (ff_cold)  76.7 deg      met
 Bias start-up            +- 2 %      0.00 %              0.00 %        met
-Model against circuit    <= 0.5 dB   0.28 dB (ss_cold)   0.08 dB       met
-DSB noise figure (est.)  <= 14 dB    14.71 dB (ss_hot)   13.76 dB      stretch, missed
-LO-IF isolation, samples >= 40 dB    34.75 dB (sample 8) 43.98 dB      stretch, missed
+Model against circuit    <= 0.5 dB   0.17 dB (ss_cold)   0.10 dB       met
+DSB noise figure (est.)  <= 14 dB    14.60 dB (ss_hot)   13.78 dB      stretch, missed
+LO-IF isolation, samples >= 40 dB    36.76 dB (sample 9) 45.59 dB      stretch, missed
 ======================== =========== =================== ============= ==============
 
 The gain rows read the differential IF amplitude over the RF pin amplitude.
@@ -133,17 +135,17 @@ the bands around three times the LO, because the running quad chops the bias
 network's low-frequency noise away from the IF. The noise of the quad, the
 loads, the followers and the LO buffer is taken at 50 MHz from held quad
 states, including states within the LO transition, each weighted by the time
-the LO spends there. At tt the estimate is 13.76 dB with and without the bias
-network's noise (its share is 0.015 %), against 14.69 dB from the first
-version's held-state estimate, which counted 17.8 % from the bias network.
+the LO spends there. At tt the estimate is 13.78 dB.
 
-The IM3 products do not grow at 3 dB/dB. Over -45 to -30 dBm per tone the
-fitted slopes are 2.2 to 2.8 (`make im3-slope`, tt, ff_cold and ss_cold,
-extracted core), and the IIP3 read at -45 dBm is 4 to 6 dB lower than at
+The IM3 products do not grow at 3 dB/dB. On the second version's input stage
+(not rerun on the low-threshold stage), over -45 to -30 dBm per tone the
+fitted slopes were 2.2 to 2.8 (`make im3-slope`, tt, ff_cold and ss_cold,
+extracted core), and the IIP3 read at -45 dBm was 4 to 6 dB lower than at
 -30 dBm (worst -7.75 dBm, ff_cold, lower product). The two-tone plan places the
 f2 - f1 beat on the lower IM3 product and twice the first IF tone on the upper
 one, so second-order products can reach both bins. The model's IIP3 from the
-held input stage's static transfer is 4.6 dBm at tt, so the input stage's own
+held input stage's static transfer is 3.5 dBm at tt (2.5 to 4.1 dBm over the
+corners), so the input stage's own
 third-order term does not set the measured IIP3.
 
 6 Trim
@@ -156,20 +158,46 @@ neighbours read. Codes 0 and 15 raise an out-of-range flag.
 
 The procedure was run on the transistors (`make production-trim`, extracted
 core) at each process corner and on the ten fixed-seed mismatch samples (seeds
-1 to 10) at tt and ss. The results are in doc/production_trim.csv.
+1 to 10) at tt and ss_hot. The results are in doc/production_trim.csv.
 
 =================== ====== ================ ====================
 Corner              Code   Port gain        Offset from 9.5 dB
 =================== ====== ================ ====================
-tt                  4      9.457 dB         -0.044 dB
-ss, high resistors  2      9.058 dB         -0.442 dB
-ff, low resistors   10     10.066 dB        +0.566 dB
+tt                  4      9.564 dB         +0.064 dB
+ss, high resistors  3      8.919 dB         -0.581 dB
+ff, low resistors   7      10.265 dB        +0.765 dB
 =================== ====== ================ ====================
 
-Over the samples the trimmed gain is 9.540 dB mean, 0.229 dB standard
-deviation and 0.652 dB spread at tt, and 9.145 dB, 0.253 dB and 0.863 dB at
-ss. Sample 7 at ss is out of range (code 0 reads 9.71 dB), and sample 3 at ss
-trims to 8.81 dB with a tester error of 0.78 dB.
+Every sample trims within the range. The table gives each sample's code and
+trimmed port gain.
+
+====== =============== ===============
+Sample tt              ss_hot
+====== =============== ===============
+1      5, 9.688 dB     4, 9.119 dB
+2      4, 9.442 dB     4, 9.066 dB
+3      3, 9.564 dB     2, 8.908 dB
+4      5, 9.444 dB     4, 8.808 dB
+5      4, 9.508 dB     4, 9.140 dB
+6      4, 9.480 dB     3, 8.840 dB
+7      4, 9.609 dB     3, 8.922 dB
+8      3, 9.465 dB     3, 9.070 dB
+9      5, 9.530 dB     4, 8.920 dB
+10     3, 9.470 dB     3, 9.083 dB
+====== =============== ===============
+
+Over the samples the trimmed gain is 9.520 dB mean, 0.080 dB standard
+deviation and 0.246 dB spread at tt, and 8.988 dB, 0.121 dB and 0.332 dB at
+ss_hot. The offset at ss and ff is the IF-only trim's error (section 10).
+
+The DAC is a base of 21 units plus binary 1, 2, 4 and 8 units, mirrored from
+a 176-unit reference. The gain at a fixed code spreads over the ten samples by
+0.18 dB (sample sigma at code 5, mix bench at tt, 9.44 to 10.02 dB), and
+codes 0 and 15 bracket 9.5 dB at every transistor and resistor crossing with
+0.98 dB or more to spare (row trim_range), which covers 0.15 dB plus four
+such sigmas on both sides. The steps run from 0.31 dB between codes 0 and 1
+to 0.11 dB between codes 14 and 15 at tt, and are 0.18 to 0.26 dB next to
+the codes that the corners pick.
 
 7 Model
 -------
@@ -190,29 +218,29 @@ node amplitude over (2/pi) x 20 uA x R_L, and A_if the IF output over the IF
 node. The held quad's gates are lowered until its tails stand at the running
 quad's mean level, so that the input stage sees its drain voltage in use. The
 terms at code 5 and the model's error against the whole circuit at code 5 are
-given in the table below, from the model sweep of ``make plots`` (`signoff
-sim signoff/anamix.toml model` at the four corners, extracted core).
+given in the table below, from the model bench of the sign-off run of
+section 5 (extracted core).
 
 ======== ====== ===== =========== ======= ===== ========= ============ =====
 Corner   R_in   Tail  Commutation R_L     A_if  Model     Transistors  Error
 ======== ====== ===== =========== ======= ===== ========= ============ =====
-tt       40.4   0.771 0.826       333.9   0.918 9.75 dB   9.67 dB      0.08
-ss_hot   45.6   0.736 0.782       387.2   0.921 9.14 dB   8.95 dB      0.19
-ss_cold  43.2   0.752 0.834       372.3   0.918 9.99 dB   9.71 dB      0.28
-ff_cold  34.6   0.827 0.843       282.5   0.918 10.44 dB  10.39 dB     0.05
+tt       40.4   0.773 0.831       334.0   0.923 9.89 dB   9.79 dB      0.10
+ss_hot   46.8   0.715 0.803       387.5   0.927 8.96 dB   8.81 dB      0.15
+ss_cold  44.4   0.734 0.850       372.4   0.928 9.80 dB   9.63 dB      0.17
+ff_cold  34.5   0.823 0.844       282.5   0.921 10.47 dB  10.41 dB     0.06
 ======== ====== ===== =========== ======= ===== ========= ============ =====
 
 R_in and R_L are in ohm and the error in dB. The quad's DC switching law over
-the same gate waveform gives a quasi-static commutation of 0.94 to 0.98; the
-running quad passes 0.83 to 0.86 of that, because its tail and gate
+the same gate waveform gives a quasi-static commutation of 0.95 to 0.98; the
+running quad passes 0.84 to 0.87 of that, because its tail and gate
 capacitances charge within each LO transition. The held followers give an
-A_if of 0.963 to 0.970; with the quad running they lose about 5 % more, because
+A_if of 0.964 to 0.970; with the quad running they lose about 4 % more, because
 they mix the sum product at 4.85 GHz with the common-mode ripple at twice the
 LO on the IF nodes back to the IF. doc/gain_code.png shows the model's
 16-code sweep at each corner.
 
-The same bench reads the LO feedthrough at the IF with no mismatch (43.7 dB
-isolation at tt, 41.3 dB at ss_hot, 37.2 dB at ss_cold and 43.1 dB at
+The same bench reads the LO feedthrough at the IF with no mismatch (45.1 dB
+isolation at tt, 47.4 dB at ss_hot, 47.0 dB at ss_cold and 45.4 dB at
 ff_cold) and the third-order term of the held input stage's static transfer.
 
 7.1 Port and IF response
@@ -230,22 +258,22 @@ where Y_tail is the input stage's Norton current into the tails per pin volt
 (held .ac runs) and H_run the IF output per tail current with lo_buffer
 running the quad. H_run comes from one transient at code 5 with 4 uA tones in
 the tails at 2.40 GHz plus each IF frequency, so it holds Commutation, R_L and
-A_if against frequency. The table compares the model with the s11 and if_bandwidth benches at each
-corner, both from the runs of ``make plots`` with the core extracted.
+A_if against frequency. The table compares the model with the s11 and
+if_bandwidth benches at each corner, all from the sign-off run of section 5.
 
 ======== ====================== ====================== ============== ==============
 Corner   S11, model (code)      S11, transistors       IF 3 dB, model IF 3 dB,
                                 (code)                                transistors
 ======== ====================== ====================== ============== ==============
-tt       -14.55 dB (15)         -14.46 dB (15)         900 MHz        903 MHz
-ss_hot   -14.54 dB (0)          -14.70 dB (0)          742 MHz        734 MHz
-ss_cold  -14.68 dB (0)          -14.90 dB (0)          834 MHz        815 MHz
-ff_cold  -12.03 dB (15)         -11.90 dB (15)         >= 1000 MHz    >= 1000 MHz
+tt       -14.50 dB (15)         -14.39 dB (15)         902 MHz        908 MHz
+ss_hot   -14.06 dB (0)          -14.22 dB (0)          736 MHz        729 MHz
+ss_cold  -14.39 dB (0)          -14.58 dB (0)          823 MHz        806 MHz
+ff_cold  -11.90 dB (15)         -11.79 dB (15)         >= 1000 MHz    >= 1000 MHz
 ======== ====================== ====================== ============== ==============
 
 The model holds the quad in one state for the port, while the s11 bench
-takes the worse of both LO states. The two agree within 0.22 dB, and the
-bandwidths within 2.3 %. At ff_cold both IF responses stay within 3 dB up to
+takes the worse of both LO states. The two agree within 0.19 dB, and the
+bandwidths within 2.2 %. At ff_cold both IF responses stay within 3 dB up to
 the last tone at 1 GHz, so both figures there are lower bounds. doc/s11.png
 and doc/if_response.png draw the model's curves dashed over the
 transistors'.
@@ -253,55 +281,62 @@ transistors'.
 7.2 Monte Carlo
 ~~~~~~~~~~~~~~~
 
-The model carries the low-voltage yield and the LO feedthrough over mismatch
-further than the ten fixed-seed samples of sign-off (`make model-yield`,
-extracted core, results in doc/model_yield.csv). The model_yield bench makes
-the model's block runs on each of the ten mismatch samples twice, at the
+The model carries the trim range, the low-voltage yield and the LO
+feedthrough over mismatch further than the ten fixed-seed samples of
+sign-off (`make model-yield`, extracted core, results in
+doc/model_yield.csv). The model_yield bench makes the model's block runs on
+each of the ten mismatch samples at tt, ss_hot and ff_cold twice, at the
 tester's 27 C and 1.8 V and at the corner's own supply and temperature.
-tools/model_yield.py then draws 2000 parts, each the mean of the samples' log
-terms plus a Gaussian combination of their deviations, so every term keeps
-the correlation across codes and conditions that the samples show. Each part
-is trimmed by the production procedure on the model's tester reading, and its
-gain in use is read at the picked code. With ten samples the covariance has
-rank nine at most, and its scale is known only as well as a ten-sample
-estimate allows.
+tools/model_yield.py then draws 2000 parts at each corner, each the mean of
+the samples' log terms plus a Gaussian combination of their deviations, so
+every term keeps the correlation across codes and conditions that the
+samples show. Each part is trimmed by the production procedure on the
+model's tester reading, and its gain in use is read at the picked code. With
+ten samples the covariance has rank nine at most, and its scale is known only
+as well as a ten-sample estimate allows.
 
 Every run of a sample draws the same mismatch (the fixtures keep every
 instance in the same order), so sample N of the model is the chip of sample N
-of the trim and mix benches. The table below compares them.
+of the trim and mix benches. The table below compares them, the transistors
+from the sign-off run of section 5.
 
 ============================== ============================== ===========================
-Figure                         Model                          Transistors (CI, same chips)
+Figure                         Model                          Transistors (same chips)
 ============================== ============================== ===========================
-Trimmed gain, ss_hot, samples  8.44 to 8.96 dB, sigma 0.13    8.27 to 8.79 dB
-Picked code, ss_hot, samples   same as the transistors or one  0 to 6, sample 7 out of
-                               above; sample 7 out of range    range
-LO-IF isolation, tt, samples   34.58 to 46.22 dB              34.75 to 46.80 dB
+Trimmed gain, ss_hot, samples  8.53 to 8.79 dB                8.24 to 8.51 dB
+Picked code, ss_hot, samples   3 to 5, the same as the        2 to 4
+                               transistors or one above
+LO-IF isolation, tt, samples   36.62 dB lowest                36.76 to 46.42 dB
 ============================== ============================== ===========================
 
-On the same sample the model reads the trimmed gain 0.13 to 0.39 dB above the
-transistors, in line with its 0.19 dB error at ss_hot, and the isolation
-within 0.6 dB of the mix bench.
+On the same sample the model reads the trimmed gain 0.1 to 0.4 dB above the
+transistors, in line with its 0.15 dB error at ss_hot and the code it picks
+one above in four samples.
 
-The Monte Carlo of 2000 parts at ss_hot (1.62 V, 85 C, trimmed at 27 C and
-1.8 V) gives the figures below.
+The Monte Carlo of 2000 parts at each corner, trimmed at 27 C and 1.8 V and
+read at the corner's own supply and temperature, gives the figures below. No
+part at any of the three corners runs out of the trim range.
 
-============================================ ==================
-Figure                                       Model, 2000 parts
-============================================ ==================
-Trimmed gain, mean and sigma                 8.72 dB, 0.18 dB
-Trimmed gain, lowest and highest             8.38 dB, 10.06 dB
-Parts at 7 dB or more (low-voltage yield)    100 %
-Parts within 8.5 to 10.5 dB                  96.5 %
-Parts out of the trim range                  9.3 %
-============================================ ==================
+============================================ =========== =========== ===========
+Figure                                       tt          ss_hot      ff_cold
+============================================ =========== =========== ===========
+Trimmed gain, mean                           9.75 dB     8.62 dB     10.90 dB
+Trimmed gain, sigma                          0.083 dB    0.082 dB    0.082 dB
+Trimmed gain, lowest and highest             9.49, 9.99  8.41, 8.84  10.63, 11.16
+Parts at 7 dB or more                        100 %       100 %       100 %
+Parts within 8.5 to 10.5 dB                  100 %       93.3 %      0 %
+Parts out of the trim range                  0 %         0 %         0 %
+============================================ =========== =========== ===========
+
+ff_cold is read at 1.98 V and -20 C, where the trimmed gain stands above the
+window on the transistors as well (10.78 dB, section 5).
 
 The LO feedthrough is modelled as its value with no mismatch plus its
 sensitivity to a DC imbalance of the tail currents, which the bench measures
 with a 10 uA imbalance, times an equivalent imbalance. Each sample's own
-feedthrough at tt fits such an imbalance with 0.6 % of its deviation left
-over; the samples give a spread of 22.8 uA. Over 2000 parts the isolation at
-tt has a median of 41.9 dB and a first percentile of 33.9 dB, and 67.9 % of
+feedthrough at tt fits such an imbalance with 0.1 % of its deviation left
+over; the samples give a spread of 18.9 uA. Over 2000 parts the isolation at
+tt has a median of 42.1 dB and a first percentile of 33.5 dB, and 67.8 % of
 the parts reach 40 dB.
 
 8 Drawn core
@@ -309,20 +344,26 @@ the parts reach 40 dB.
 
 mixer_core (input stage, quad, loads and bias capacitors) is drawn by
 cells/layout/mixer_core.py and passes DRC, LVS and extraction in
-`signoff run signoff/mixer_core.toml`. Its area is 11187 um2. The layout plot is
-doc/mixer_core_layout.png.
+`signoff run signoff/mixer_core.toml`. M5 to M8 are nfet_01v8_lvt under the
+lvtn implant, M5 and M8 each in a deep n-well with the body on the source,
+and M6 and M7 in one common-centroid row with a dummy at each end. R1 and R2
+are 12/7.2 um res_generic_po, stacked beside M5. The quad and the loads use
+nfet_01v8 and res_high_po. The core's area is 11187 um2, most of it the two
+bypass capacitors. The layout plot is doc/mixer_core_layout.png.
 
 9 Plots
 -------
 
 The plots are made by tools/plots.py from the runs named in their captions,
-each with the extracted core: doc/gain_code.png (the model's gain against trim
-code at each corner, with the whole circuit at code 5, `make plots`),
-doc/gain_window.png (trimmed gain against temperature at 1.62 and 1.98 V,
-`make window-sweep`), doc/s11.png (S11 against frequency) and
-doc/if_response.png (IF response), the last two with the model's curves
-dashed. doc/mixer_core_layout.png is the drawn core, rendered by
-`make layout-png`.
+each with the extracted core. doc/gain_code.png (the model's gain against
+trim code at each corner, with the whole circuit at code 5), doc/s11.png (S11
+against frequency) and doc/if_response.png (IF response), the last two with
+the model's curves dashed, are drawn from the model, s11 and if_bandwidth
+benches of the sign-off run of section 5 (`make plots` makes the same runs
+itself). doc/gain_window.png (trimmed gain against temperature at 1.62 and
+1.98 V) is drawn from `make window-sweep` on the same commit.
+doc/mixer_core_layout.png is the drawn low-threshold core, rendered by `make
+layout-png`.
 
 10 Known limits
 ---------------
@@ -335,37 +376,20 @@ the extracted core unless the record says otherwise.
 ============================ =========================== ===================================== ========
 Row                          Worst figure (limit)        Reason                                Attempts
 ============================ =========================== ===================================== ========
-trimmed_gain_window          8.36 dB ss_hot, 11.15 dB    IF-only trim 0.4 to 0.6 dB off at the 5
-                             ff_cold (8.5 to 10.5 dB)    resistor corners, gain falls 0.7 to
-                                                         2.0 dB from -20 to 85 C
-vb_loop_stability            no crossing at code 15, ss  VB reaches VDD at 1.62 V, slow         3
-                             (45 deg)                    silicon
-headroom_m5                  21.7 mV ss_cold (50 mV)     same stack as VB                      3
-i0_supply                    +1.01 % ff_cold (1 %)       DAC current and the replica's quad    1
-                                                         copy both move with supply
-crossing rows at             branch -2.39 %, M5 -26.7    VB at VDD at 1.62 V, -20 C            3
-ss_lv_cold_lr                mV, M8 49.5 mV, no loop
-                             crossing
-crossing_margin_quad         21.5 mV ff_hv_hot_lr        M5 and quad share about 93 mV         none
-crossing_gain                7.60 dB ff_lv_hot_hr        gain falls 1.5 dB from 27 to 85 C     none
-                                                         at ff
-crossing_i0_supply           +8.33 % ss_lv_cold_lr,      VB at VDD; the reference's own        none
-                             +2.62 % ff hot              supply dependence at 85 C
+trimmed_gain_window          8.31 dB ss_hot, 10.78 dB    IF-only trim 0.54 to 0.75 dB off at   5
+                             ff_cold (8.5 to 10.5 dB)    the resistor corners, gain falls 0.8
+                                                         to 1.2 dB from -20 to 85 C
+trim_port_error              0.75 dB ff_cold (0.6 dB)    R_in follows the resistor corner      none
+crossing_gain                8.29 dB ff_lv_hot_hr (8.5   gain falls from 27 to 85 C at ff      none
+                             to 10.5 dB)                 with high resistors
 ============================ =========================== ===================================== ========
 
-Three attempts at the VB headroom were run on the schematic and are not
-drawn. A low-threshold input stage (sky130_fd_pr__nfet_01v8_lvt for M5 to M8
-and their replicas) at half width closes the VB loop at code 15 and the M5
-margin at ss_hot and ss_cold, but raises i0_supply at tt to 1.07 % and leaves
-the ss_lv_cold_lr crossing open. An input stage 1.5 times wider with shorter
-R1 and R2 does the same at ss, but costs S11 (-10.16 dB at ff_cold) and the
-trimmed gain at ss_hot. The low-threshold stage at full width, with the
-replica's quad copy moved off VB, meets every row of the trim, vb_loop, s11
-and mix benches at the four corners and the VB rows at the crossings on the
-schematic, and misses crossing_gain (10.55 dB at ss_hv_cold_lr, 8.32 dB at
-ff_lv_hot_hr). It needs the low-threshold implant in the drawn core before it
-can be judged extracted. The stretch rows
-(noise figure and LO isolation over mismatch) and the targets of the second
-version without a row (the LO swing held within 3 % and a DAC step of 0.2 dB
-near the picked codes) are listed in signoff/pending too. The tool item on
-core_s11 is explained there.
+The targets without a row of their own are listed in signoff/pending too:
+the LO swing held within 3 %, a DAC step of 0.2 dB next to the picked codes
+(0.18 to 0.26 dB, one attempt), and a gain spread at a fixed code of about
+0.15 dB (0.18 dB). The quad gate replica of the third version's plan is not
+built yet. The quad keeps at least 72.5 mV of margin at every crossing, which
+meets the row's 50 mV but not the 100 mV under which the plan builds the
+replica, so the replica is listed as a part not yet built. The stretch
+rows (noise figure and LO isolation over mismatch) and the tool item on
+core_s11 are explained there.

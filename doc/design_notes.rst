@@ -1024,8 +1024,15 @@ full copy of XMRPA, and XMR1 and XMR2 are 128/0.3 and 512/0.3 um with XRR at
 an eighth of its first value. The reference then rises about 0.24 %/K. The
 ten samples of the mix bench at tt, code 5 (``signoff sim
 signoff/anamix.toml mix --corner tt --samples 10``, extracted core) spread
-by 0.19 dB, against 0.30 dB for the drawn low-threshold stage with the
-first-size replica and sense pair.
+by 0.19 dB, against 0.30 dB for the rebuilt second attempt on the schematic.
+The same split on the extracted core then gives the mirror M6 and M7 34 % of
+the variance (gm/ID 17 makes even 240 um devices match to about 2 %), the
+constant-gm loop 33 % (of which XMR1 and XMR2 9 %, the PMOS mirrors, the
+cascode and the follower of the loop the rest), the loads RL1 and RL2 16 %,
+and the VB replica, the sense mirror and the DAC 20 % together. M6 and M7 at
+four times the area and wider loads would bring the spread to about
+0.15 dB, at the cost of capacitance on G6, D7 and the IF nodes, and are not
+drawn.
 
 The ngspice runs of scratch copies at first lacked the sign-off .spiceinit,
 as in section 12. Without ngbehavior=hsa the kit's model gives a

@@ -198,8 +198,8 @@ fails but a margin used by other findings is lost.
      - The spread of I0 is cut at its source (constant-gm pair, VB replica,
        sense path, DAC feed and input resistors), and the DAC's base and span
        are then set for four sigma of the remaining spread.
-     - gain_db sigma over the ten mismatch samples at tt (mix bench, rows
-       lo_if_isolation and conversion_gain samples); row trim_range; rows
+     - the sample sigma of gain_db over the ten mismatch samples that the
+       mix bench runs at tt for row lo_if_isolation; row trim_range; rows
        trim_step and trim_monotonic (code_sweep); the production trim of
        every sample at tt and ss_hot (``make production-trim``); the model
        Monte Carlo's out-of-range share at tt, ss_hot and ff_cold (``make

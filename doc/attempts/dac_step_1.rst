@@ -84,3 +84,17 @@ picked code need a sample sigma of about 0.10 dB; at 0.15 dB the best base
 and unit give 0.23 dB, and at the measured 0.19 dB about 0.27 dB. The step
 target therefore waits for a further cut of the gain's spread at a fixed
 code, whose largest terms are recorded in the design notes.
+
+On main after this attempt
+--------------------------
+
+XMQR was then widened to five times a half copy of the quad, which lowered
+the gain at every code by about 0.1 dB and moved the picks one code up. XMT
+went to 176 units to centre the range again. The sign-off run of commit
+c3d1c6f (``signoff run signoff/anamix.toml``, extracted core) gives 8.47 dB
+at code 0 and 11.37 dB at code 15 at tt, steps of 0.305 to 0.114 dB, a trim
+range margin of 0.98 dB (code 0 at 8.50 dB with ss and high resistors, code
+15 at 10.48 dB with ff and low resistors), picks of code 4 at tt, 3 at
+ss_hot and 7 at ff_cold, and steps of 0.18 to 0.26 dB next to them. The gain
+at code 5 spreads by 0.18 dB over the ten samples of that run, so the range
+covers four sigma with 0.12 dB to spare at code 15.

@@ -37,72 +37,61 @@ The macro has the pins below.
 
 The datasheet, doc/datasheet.rst, gives every row with its run and netlist, the production trim, the model and the plots.
 
-Every figure below comes from `signoff run signoff/anamix.toml` with the core
-(rf_input, switching_quad, RL1, RL2 and the VB and VC capacitors) drawn and
-simulated from its C-only extraction; lo_buffer, if_buffer and trim_bias are
-schematic netlists with estimated wire loads. The trim benches pick the code
-at 27 C and 1.8 V from the IF amplitude alone and then measure at the
-corner's own supply and temperature.
+Every figure below comes from one `signoff run signoff/anamix.toml` of
+commit c3d1c6f, with the core (rf_input, switching_quad, RL1, RL2 and the VB
+and VC capacitors) drawn and simulated from its C-only extraction; lo_buffer,
+if_buffer and trim_bias are schematic netlists with estimated wire loads. The
+trim benches pick the code at 27 C and 1.8 V from the IF amplitude alone and
+then measure at the corner's own supply and temperature.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Conversion gain after trim | >= 8 dB | 8.36 dB | ss_hot | met |
-| Trimmed gain window over supply and temperature | 8.5 to 10.5 dB | 8.51 to 11.15 dB | ff_cold | missed (tt 8.77 to 9.89 dB, met; ss_hot 8.36 to 9.39 dB) |
-| S11, 0.4 to 2.5 GHz, every code | <= -9 dB | -11.90 dB | ff_cold | met |
-| IIP3 at the trimmed code | >= -10 dBm | -2.80 dBm | ss_cold | met |
-| IF 3 dB bandwidth | >= 200 MHz | 734 MHz | ss_hot | met |
-| Low-voltage yield, 10 mismatch samples | >= 7 dB | 8.27 dB | ss_hot, sample 5 | met |
-| Supply current at code 15 | <= 13 mA | 7.20 mA | tt | met |
-| Whole circuit at code 5, typical | >= 8 dB | 9.67 dB | tt | met |
-| Whole circuit at code 5, every corner | >= 6 dB | 8.95 dB | ss_hot | met |
-| Phase margin of the VB loop, codes 0 and 15 | >= 45 deg | no crossing at code 15 | ss_hot, ss_cold | missed (63.8 to 67.1 deg at tt) |
+| Conversion gain after trim | >= 8 dB | 8.31 dB | ss_hot | met (tt 9.56 dB) |
+| Trimmed gain window over supply and temperature | 8.5 to 10.5 dB | 8.31 to 10.78 dB | ss_hot, ff_cold | missed (tt 8.92 to 9.96 dB, met; ss_hot 8.31 to 9.28 dB; ff_cold 9.36 to 10.78 dB) |
+| S11, 0.4 to 2.5 GHz, every code | <= -9 dB | -11.79 dB | ff_cold | met (tt -14.39 dB) |
+| IIP3 at the trimmed code | >= -10 dBm | -3.55 dBm | ss_cold | met (tt -2.36 dBm) |
+| IF 3 dB bandwidth | >= 200 MHz | 729 MHz | ss_hot | met (tt 908 MHz) |
+| Low-voltage yield, 10 mismatch samples | >= 7 dB | 8.24 dB | ss_hot, sample 6 | met |
+| Supply current at code 15 | <= 13 mA | 7.60 mA | tt | met |
+| Whole circuit at code 5, typical | >= 8 dB | 9.79 dB | tt | met |
+| Whole circuit at code 5, every corner | >= 6 dB | 8.81 dB | ss_hot | met |
+| Phase margin of the VB loop, codes 0 and 15 | >= 45 deg | 73.9 deg | ff_cold | met (tt 76.7 deg) |
 | I0 after a supply ramp from 0 V | within 2 % | 0.000 % | every corner | met |
-| Model against transistors, code 5 | <= 0.5 dB | 0.28 dB | ss_cold | met (0.08 dB at tt) |
-| DSB noise figure, .noise estimate (stretch) | <= 14 dB | 14.71 dB | ss_hot | missed (tt 13.76 dB) |
-| LO-to-IF isolation, 10 samples (stretch) | >= 40 dB | 34.75 dB | tt, sample 8 | missed (43.98 dB with no mismatch) |
-
-The same rows on the schematic core (`signoff sim signoff/anamix.toml trim
-s11 if_bandwidth mix --schematic --samples 0`), which since the layout carries
-no well or wiring capacitance of its own, read higher, as the table below
-shows; at ss the schematic core trims to code 0 and is out of range.
-
-| Row | Extracted core | Schematic core |
-|---|---|---|
-| Conversion gain after trim, worst (ss_hot) | 8.36 dB | 8.90 dB |
-| S11, worst (ff_cold) | -11.90 dB | -12.27 dB |
-| IF bandwidth, worst (ss_hot) | 734 MHz | 825 MHz |
-| Whole circuit at code 5, tt | 9.67 dB | 10.41 dB |
-| LO-to-IF isolation, tt, no mismatch | 43.98 dB | 40.97 dB |
+| Model against transistors, code 5 | <= 0.5 dB | 0.17 dB | ss_cold | met (tt 0.10 dB) |
+| DSB noise figure, .noise estimate (stretch) | <= 14 dB | 14.60 dB | ss_hot | missed (tt 13.78 dB) |
+| LO-to-IF isolation, 10 samples (stretch) | >= 40 dB | 36.76 dB | tt, sample 9 | missed (45.59 dB with no mismatch) |
 
 The yield and isolation figures cover the ten fixed-seed mismatch samples
-that CI runs, and those ten only; at ss_hot the ten give 8.27 to 8.79 dB. In
-the review of the first version, these ten seeds gave a gain spread of
-0.11 dB where runs on other seeds gave 0.28 dB (schematic), so the ten can
-understate the spread.
+that CI runs, and those ten only; at ss_hot the ten give 8.24 to 8.51 dB. At
+tt and code 5 the ten samples' gain has a sample sigma of 0.18 dB (9.44 to
+10.02 dB).
 
 The project's own rows from the design review are judged in the same run:
 headroom of M5, M8 and the quad, VB regulation, I0 over supply, branch
 balance, LO offset, nominal LO isolation, settling, trim error, trim range at
 the process and resistor crossings, DAC step and monotonicity, and the LO
-buffer's loop and start-up. Two are missed: the M5 margin is 21.7 mV at
-ss_cold (46.1 mV at ss_hot), and I0 rises 1.01 % from 1.62 to 1.98 V at
-ff_cold.
+buffer's loop and start-up. One is missed: the IF-only trim is 0.75 dB off
+at ff_cold against 0.6 dB (0.54 dB at ss_hot). The M5 margin is 120 mV or
+more at every corner and I0 moves 0.38 % at most from 1.62 to 1.98 V.
 
 The crossings of the specification's ranges (transistor corner, supply,
 temperature and resistor corner) are a configuration of their own,
 `signoff/crossings.toml`, with a row for each case that once failed there.
-The trimmed gain is 7.60 dB at ff, 1.62 V, 85 C with high resistors; at ss,
-1.62 V, -20 C with low resistors VB reaches VDD and M5 leaves saturation;
-and at ff, 85 C the quad margin falls to 21.5 mV.
+All its headroom, loop and supply rows are met with the low-threshold stage.
+The trimmed gain is 8.29 dB at ff, 1.62 V, 85 C with high resistors, under
+the 8.5 dB of the window. The M5 margin is 50.4 mV at ss, 1.62 V, -20 C with
+low resistors, and the quad keeps 72.5 mV at ff, 1.98 V, 85 C.
 
 The core covers 11187 um2 (`mixer_core.area_um2`, most of it the two
 bypass capacitors) and passes DRC and LVS in `signoff run
-signoff/mixer_core.toml`. Its layout is shown in `doc/mixer_core_layout.png`.
+signoff/mixer_core.toml`, with M5 to M8 as nfet_01v8_lvt under the lvtn
+implant. Its layout is shown in `doc/mixer_core_layout.png`.
 
 Rows that are missed, and parts not yet built, are listed with their figures in
 `signoff/pending`. The design failures met so far and their fixes are in the
-design notes, the attempts at the trimmed window in `doc/attempts`, and the
-review findings in the design review record (all under `doc/`).
+design notes, the attempts at missed rows in `doc/attempts` (each with its
+netlist change as a patch beside it), and the review findings in the design
+review record (all under `doc/`).
 
 ## 3 Use
 
