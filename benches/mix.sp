@@ -34,8 +34,13 @@ wrdata mix_tran.dat v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.l
 * VB regulation, replica current against 24 times the DAC current
 meas tran i_replica avg @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8_lvt[id] from=10n to=50n
 meas tran i_dac avg @m.xdut.xbias.xmdc.msky130_fd_pr__nfet_01v8[id] from=10n to=50n
-let vb_regulation_error_pct = 100*(i_replica/(24*i_dac) - 1)
-echo "vb_regulation_error_pct = $&vb_regulation_error_pct"
+* A device vector that does not exist averages to zero, so no figure then
+if i_replica > 0 and i_dac > 0
+  let vb_regulation_error_pct = 100*(i_replica/(24*i_dac) - 1)
+  echo "vb_regulation_error_pct = $&vb_regulation_error_pct"
+else
+  echo "error: no replica or DAC current to compare"
+end
 
 * supply current at the highest code
 alterparam code = 15

@@ -40,12 +40,13 @@ XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32 
 
 * The gm that XMR1 and XMR2 set follows 1/XRR, a res_high_po like R_L, over
 * temperature and corner. Their offset set most of the DAC current's spread
-* (4.8 % at one sigma with 8/0.15 and 32/0.15), so they are sixteen times that
-* area at the same W/L, with XRR at an eighth. At 0.3 um the reference rises
-* about 0.24 %/K, against 0.11 %/K at 0.15 um.
+* (4.8 % at one sigma with 8/0.15 and 32/0.15), so they now have 32 times that
+* area, with W/L and current eight times larger (XRR at an eighth), which keeps
+* their current density. At 0.3 um the reference rises about 0.24 %/K, against
+* 0.11 %/K at 0.15 um.
 XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.3  w=128 nf=16 ad=18.56 as=19.72 pd=4.64  ps=18.85
 XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.3  w=512 nf=64 ad=74.24 as=75.4  pd=18.56 ps=30.74  $ 4x XMR1, body on source
-XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=8 l=11.5   $ sets the reference, about 128 uA
+XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=8 l=11.5   $ sets the reference, about 122 uA at tt
 XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=256 nf=32 ad=37.12 as=38.28 pd=9.28  ps=17.74  $ long, little DIBL
 
 * The start-up current flows through XMCR into XMR1, so the reference can never
