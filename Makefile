@@ -9,7 +9,7 @@ CONFIG  := signoff/anamix.toml
 CORNER  ?= tt
 
 .PHONY: all setup gmid port-table port-table-built mix test pytest signoff gds layout-png sweep clean \
-        model production-trim im3-slope window-sweep model-yield plots
+        model production-trim im3-slope window-sweep model-yield plots drift-split
 
 all: test
 
@@ -78,6 +78,13 @@ model-yield: gds
 
 im3-slope: gds
 	$(SIGNOFF) sim $(CONFIG) im3_slope --corner tt,ff_cold,ss_cold
+
+drift-split: gds
+	$(SIGNOFF) sim $(CONFIG) drift_split --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/drift_split
+	$(SIGNOFF) sim signoff/crossings.toml drift_split --corner ss_hv_cold_lr,ff_lv_hot_hr -j 2 \
+		--out build/signoff/drift_split_crossings
+	$(PYTHON) tools/drift_split.py build/signoff/drift_split/spec/drift_split \
+		build/signoff/drift_split_crossings/spec/drift_split --out doc/drift_split.csv
 
 window-sweep: gds
 	$(SIGNOFF) sim $(CONFIG) window_sweep --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/window_sweep

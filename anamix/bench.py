@@ -203,8 +203,8 @@ def _devices(subcircuits, name, path, nets, prefix, found):
             found.append((f"m.{path}.{words[0]}.m{model}", nodes, params.get("w")))
 
 
-def core_probes(netlist_text, cell="mixer_core"):
-    """One probe for each device of CORE_DEVICES, in a schematic or extracted netlist."""
+def core_probes(netlist_text, cell="mixer_core", devices=None):
+    """One probe for each device of CORE_DEVICES, or of devices, in a schematic or extracted netlist."""
     subcircuits = _subcircuits(netlist_text)
     if cell not in subcircuits:
         raise ValueError(f"the netlist has no subcircuit {cell}")
@@ -213,7 +213,7 @@ def core_probes(netlist_text, cell="mixer_core"):
     _devices(subcircuits, cell, CORE, {port: port for port in ports}, "", found)
 
     probes = {}
-    for role, (gate, drain, source) in CORE_DEVICES.items():
+    for role, (gate, drain, source) in (devices or CORE_DEVICES).items():
         matches = [(device, nodes[0] != drain, width) for device, nodes, width in found
                    if nodes[1] == gate and {nodes[0], nodes[2]} == {drain, source}]
         if not matches:

@@ -19,7 +19,9 @@ CD2 IF_N VDD 36f                          $ p-well junction estimate
 * sinks
 * ----------------------------------------------------------------------------
 
-XM3 IF_P NB_IF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48   $ 10 units, 0.5 mA
-XM4 IF_N NB_IF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48   $ 10 units, 0.5 mA
+* Length 1, because at 0.5 the sink current rose 9 % from 1.62 to 1.98 V and
+* A_if with it.
+XM3 IF_P NB_IF VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=20 ad=23.2 as=27.84 pd=165.8 ps=198.96   $ 10 units, 0.5 mA
+XM4 IF_N NB_IF VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=20 ad=23.2 as=27.84 pd=165.8 ps=198.96   $ 10 units, 0.5 mA
 
 .ends if_buffer

@@ -63,7 +63,7 @@ XRCB2 RC2  VSS  VSS sky130_fd_pr__res_high_po w=0.69 l=30.73
 
 * The cascode gate is VCMR and never node A. On A it closes a second,
 * positive loop through XMP0 and XMPA that outgains the main one.
-XMR0  RC   NB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ copy of the NB_LO diode
+XMR0  RC   NB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74    $ copy of the NB_LO diode
 XMRC  PR   VCMR RC   VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP0  PR   PR   VDD  VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9      $ long, for a copy that holds over VDD
 XMPA  A    PR   VDD  VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9

@@ -10,7 +10,11 @@
 
 * 16 fingers of 1 um
 XMREF  IREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=4.64  ps=7.22
-XMNP   PREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=4.64  ps=7.22
+
+* Cascoded, so PREF's current, and with it the LO swing and the follower
+* current, rises 2 % from 1.62 to 1.98 V rather than 5 %.
+XMNP   NPC   IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=4.64  ps=7.22
+XMNPC  PREF  NCAS  NPC   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=16  nf=4  ad=2.32  as=2.9   pd=1.16  ps=6.9
 XMPR   PREF  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
 
 * ----------------------------------------------------------------------------
@@ -18,9 +22,9 @@ XMPR   PREF  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6 
 * ----------------------------------------------------------------------------
 
 XMPL   NB_LO PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMNL   NB_LO NB_LO VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=1  ad=2.32  as=2.32  pd=16.6  ps=16.6
+XMNL   NB_LO NB_LO VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=32  nf=4  ad=4.64  as=6.96  pd=1.16  ps=17.74  $ long, as XMR0 of lo_buffer copies it at another drain voltage
 XMPI   NB_IF PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=1  ad=2.32  as=2.32  pd=16.6  ps=16.6
+XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=2  ad=2.32  as=4.64  pd=0.58  ps=9.16    $ one sink unit
 
 * ----------------------------------------------------------------------------
 * cascode biases
@@ -31,6 +35,12 @@ XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=1  ad=2.32 
 * over supply.
 XMPQ   NCAS  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=10  nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
 XMCA   NCAS  NCAS  VSS   VSS  sky130_fd_pr__nfet_01v8 l=4   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long, so NCAS sits a Vgs of XMDC above DS
+* NCAS is also the gate of XMNPC, which PREF's own current needs, so XMSN0 to XMSN3
+* keep it off zero at power-up.
+XMSN0  NCAS  VSS   SN1   VDD  sky130_fd_pr__pfet_01v8 l=8   w=0.42 nf=1 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ four in series, about 0.3 uA
+XMSN1  SN1   VSS   SN2   VDD  sky130_fd_pr__pfet_01v8 l=8   w=0.42 nf=1 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMSN2  SN2   VSS   SN3   VDD  sky130_fd_pr__pfet_01v8 l=8   w=0.42 nf=1 ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMSN3  SN3   VSS   VDD   VDD  sky130_fd_pr__pfet_01v8 l=8   w=0.42 nf=1 ad=0.12  as=0.12  pd=1.42  ps=1.42
 XMNQ   PCAS  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 6.25 uA
 XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32  as=4.64  pd=0.58  ps=9.16
 
@@ -40,12 +50,12 @@ XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32 
 
 * The gm that XMR1 and XMR2 set follows 1/XRR, a res_high_po like R_L, over
 * temperature and corner. Their offset set most of the DAC current's spread
-* (4.8 % at one sigma with 8/0.15 and 32/0.15), so they now have 32 times that
-* area, with W/L and current eight times larger (XRR at an eighth), which keeps
-* their current density. At 0.3 um the reference rises about 0.24 %/K, against
-* 0.11 %/K at 0.15 um.
-XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.3  w=128 nf=16 ad=18.56 as=19.72 pd=4.64  ps=18.85
-XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.3  w=512 nf=64 ad=74.24 as=75.4  pd=18.56 ps=30.74  $ 4x XMR1, body on source
+* (4.8 % at one sigma with 8/0.15 and 32/0.15), hence the area. At six times
+* the width of 128/0.3 and 512/0.3 they run near weak inversion, where the
+* Vgs difference across XRR is mostly its thermal-voltage share, and the
+* reference rises 0.27 %/K from -20 to 85 C (0.24 %/K at the narrower pair).
+XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.3  w=768 nf=96  ad=111.36 as=112.52 pd=27.84 ps=42.05
+XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.3  w=3072 nf=384 ad=445.44 as=446.6 pd=111.36 ps=123.54  $ 4x XMR1, body on source
 XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=8 l=11.5   $ sets the reference, about 122 uA at tt
 XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=256 nf=32 ad=37.12 as=38.28 pd=9.28  ps=17.74  $ long, little DIBL
 
@@ -70,7 +80,7 @@ XCNB   NB    VSS   sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 * copy into the DAC reference
 XMTP   NTC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=32 ad=23.2  as=24.65 pd=9.28  ps=11.74
 XMTPC  NT    PCAS  NTC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=320 nf=32 ad=46.4  as=49.3  pd=9.28  ps=21.74
-XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=352 nf=176 ad=51.04 as=51.33 pd=51.04 ps=51.33  $ 176 DAC units
+XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=322 nf=161 ad=46.69 as=46.98 pd=46.69 ps=46.98  $ 161 DAC units
 
 * ----------------------------------------------------------------------------
 * trim DAC
