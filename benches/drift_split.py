@@ -21,7 +21,7 @@ SUPPLIES = (1.62, 1.80, 1.98)
 TEMPERATURES = (-20, 27, 85)
 R_SOURCE = 50.0
 
-# quad devices by gate, drain and source, after the roles of anamix.bench
+# input devices and the whole quad, by gate, drain and source as in anamix.bench
 SPLIT_DEVICES = {
     "m5": ("vb",    "taila", "xin_s5"),
     "m8": ("vc",    "tailb", "xin_d7"),

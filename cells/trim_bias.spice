@@ -11,8 +11,8 @@
 * 16 fingers of 1 um
 XMREF  IREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=4.64  ps=7.22
 
-* Cascoded, so PREF's current, and with it the LO swing and the follower
-* current, rises 2 % from 1.62 to 1.98 V rather than 5 %.
+* Cascoded, because PREF's current rose 5 % from 1.62 to 1.98 V, and the LO
+* swing and the follower current with it.
 XMNP   NPC   IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=4.64  ps=7.22
 XMNPC  PREF  NCAS  NPC   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=16  nf=4  ad=2.32  as=2.9   pd=1.16  ps=6.9
 XMPR   PREF  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
@@ -56,7 +56,7 @@ XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32 
 * reference rises 0.27 %/K from -20 to 85 C (0.24 %/K at the narrower pair).
 XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.3  w=768 nf=96  ad=111.36 as=112.52 pd=27.84 ps=42.05
 XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.3  w=3072 nf=384 ad=445.44 as=446.6 pd=111.36 ps=123.54  $ 4x XMR1, body on source
-XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=8 l=11.5   $ sets the reference, about 122 uA at tt
+XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=8 l=11.5   $ sets the reference, about 112 uA at tt
 XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=256 nf=32 ad=37.12 as=38.28 pd=9.28  ps=17.74  $ long, little DIBL
 
 * The start-up current flows through XMCR into XMR1, so the reference can never

@@ -26,6 +26,7 @@ def load(name, path):
 bench = load("drift_split_bench", ROOT / "benches" / "drift_split.py")
 table = load("drift_split_table", ROOT / "tools" / "drift_split.py")
 
+# command.log of signoff sim signoff/anamix.toml drift_split --corner ff_cold
 GOOD = (CASES / "drift_split_run.log").read_text()
 
 
@@ -130,3 +131,31 @@ def test_empty_root_fails(tmp_path):
     (tmp_path / "runs").mkdir()
     with pytest.raises(FileNotFoundError):
         table.collect([tmp_path / "runs"])
+
+
+# ----------------------------------------------------------------------------
+# probes of the whole quad
+# ----------------------------------------------------------------------------
+
+def test_split_probes_find_every_quad_device():
+    from anamix.bench import core_probes
+
+    schematic = "".join((ROOT / "cells" / f"{cell}.spice").read_text()
+                        for cell in ("mixer_core", "rf_input", "switching_quad"))
+    probes = core_probes(schematic, devices=bench.SPLIT_DEVICES)
+    assert sorted(probes) == ["m1", "m2", "m3", "m4", "m5", "m8"]
+    assert probes["m2"].device == "m.xdut.xcore.xquad.xm2.msky130_fd_pr__nfet_01v8"
+    assert probes["m3"].device == "m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8"
+
+    extracted = core_probes((CASES / "extracted_core.spice").read_text(), devices=bench.SPLIT_DEVICES)
+    assert len({probe.device for probe in extracted.values()}) == 6
+
+
+def test_split_probes_refuse_a_missing_device():
+    from anamix.bench import core_probes
+
+    schematic = "".join((ROOT / "cells" / f"{cell}.spice").read_text()
+                        for cell in ("mixer_core", "rf_input", "switching_quad"))
+    with pytest.raises(ValueError, match="gate lon_i"):
+        core_probes(schematic.replace("XM3  IFP_I LON_I TAILB", "XM3  IFP_I LOP_I TAILB"),
+                    devices=bench.SPLIT_DEVICES)

@@ -3,10 +3,11 @@
 # drift_split.py: window budget and drift split table
 # ============================================================================
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from anamix.runlog import read_figures  # noqa: E402
 
 TARGET = 9.5
 TERMS = ("gin", "tail", "commutation", "r_l", "a_if")
@@ -15,7 +16,6 @@ SPLITS = ("temp_1v80_m20c", "temp_1v80_85c", "supply_m20c", "supply_27c", "suppl
           "budget_supply", "budget_temperature")
 EXTRAS = ("lo_swing_pct", "i0_pct")
 TOLERANCE = 2e-3
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 # ----------------------------------------------------------------------------
@@ -25,24 +25,7 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 def read_run(folder):
     """Figures of one drift_split run from its command.log, checked for closure."""
     log = Path(folder) / "command.log"
-    if not log.is_file():
-        raise FileNotFoundError(f"no run log {log}")
-
-    figures = {}
-    for number, line in enumerate(log.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            raise ValueError(f"{log}:{number}: not a figure: {line.strip()!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{log}:{number}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value) or name in figures:
-            raise ValueError(f"{log}:{number}: {name} is repeated or not finite")
-        figures[name] = value
+    figures = read_figures(log)
 
     needed = ["code", "extracted_core", "budget_sum_db"] + [f"budget_{name}_db" for name in BUDGET]
     needed += [f"{split}_{name}" for split in SPLITS for name in TERMS + ("gain",) + EXTRAS]

@@ -3,11 +3,12 @@
 # production_trim.py: production trim table over corners and samples
 # ============================================================================
 import argparse
-import math
-import re
 import statistics
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from anamix.runlog import read_figures  # noqa: E402
 
 BENCH    = "production_trim"
 CORNERS  = ("tt", "ss_hot", "ff_cold")
@@ -18,7 +19,6 @@ FIGURES  = ("code", "out_of_range", "trim_estimate_db", "trim_port_gain_db", "tr
             "seed", "mismatch", "extracted_core")
 COLUMNS  = ("corner", "run", "seed", "core", "code", "out_of_range",
             "trim_estimate_db", "trim_port_gain_db", "trim_offset_db")
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 # ----------------------------------------------------------------------------
@@ -28,24 +28,7 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 def read_run(folder):
     """Figures of one production_trim run from its command.log."""
     log = Path(folder) / "command.log"
-    if not log.is_file():
-        raise FileNotFoundError(f"no run log {log}")
-
-    figures = {}
-    for number, line in enumerate(log.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            raise ValueError(f"{log}:{number}: not a figure: {line.strip()!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{log}:{number}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value) or name in figures:
-            raise ValueError(f"{log}:{number}: {name} is repeated or not finite")
-        figures[name] = value
+    figures = read_figures(log)
 
     missing = [name for name in FIGURES if name not in figures]
     if missing:
