@@ -137,16 +137,16 @@ loads, the followers and the LO buffer is taken at 50 MHz from held quad
 states, including states within the LO transition, each weighted by the time
 the LO spends there. At tt the estimate is 13.78 dB.
 
-The IM3 products do not grow at 3 dB/dB. On the second version's input stage
-(not rerun on the low-threshold stage), over -45 to -30 dBm per tone the
-fitted slopes were 2.2 to 2.8 (`make im3-slope`, tt, ff_cold and ss_cold,
-extracted core), and the IIP3 read at -45 dBm was 4 to 6 dB lower than at
--30 dBm (worst -7.75 dBm, ff_cold, lower product). The two-tone plan places the
-f2 - f1 beat on the lower IM3 product and twice the first IF tone on the upper
-one, so second-order products can reach both bins. The model's IIP3 from the
-held input stage's static transfer is 3.5 dBm at tt (2.5 to 4.1 dBm over the
-corners), so the input stage's own
-third-order term does not set the measured IIP3.
+The IM3 products do not grow at 3 dB/dB. Over -45 to -30 dBm per tone the
+fitted slopes are 2.29 to 2.65 (`make im3-slope`, tt and ff_cold, extracted
+core), and the IIP3 read at -45 dBm is 3 to 5 dB lower than at -30 dBm
+(worst -7.85 dBm, ff_cold, lower product). At ss_cold the same run gives no
+slope, because the upper product at -45 dBm lies within ten times its
+numerical floor. The two-tone plan places the f2 - f1 beat on the lower IM3
+product and twice the first IF tone on the upper one, so second-order
+products can reach both bins. The model's IIP3 from the held input stage's
+static transfer is 3.5 dBm at tt (2.5 to 4.1 dBm over the corners), so the
+input stage's own third-order term does not set the measured IIP3.
 
 6 Trim
 ------
@@ -163,9 +163,9 @@ core) at each process corner and on the ten fixed-seed mismatch samples (seeds
 =================== ====== ================ ====================
 Corner              Code   Port gain        Offset from 9.5 dB
 =================== ====== ================ ====================
-tt                  4      9.564 dB         +0.064 dB
-ss, high resistors  3      8.919 dB         -0.581 dB
-ff, low resistors   7      10.265 dB        +0.765 dB
+tt                  4      9.568 dB         +0.068 dB
+ss, high resistors  3      8.939 dB         -0.561 dB
+ff, low resistors   7      10.251 dB        +0.751 dB
 =================== ====== ================ ====================
 
 Every sample trims within the range. The table gives each sample's code and
@@ -174,20 +174,20 @@ trimmed port gain.
 ====== =============== ===============
 Sample tt              ss_hot
 ====== =============== ===============
-1      5, 9.688 dB     4, 9.119 dB
-2      4, 9.442 dB     4, 9.066 dB
-3      3, 9.564 dB     2, 8.908 dB
-4      5, 9.444 dB     4, 8.808 dB
-5      4, 9.508 dB     4, 9.140 dB
-6      4, 9.480 dB     3, 8.840 dB
-7      4, 9.609 dB     3, 8.922 dB
-8      3, 9.465 dB     3, 9.070 dB
-9      5, 9.530 dB     4, 8.920 dB
-10     3, 9.470 dB     3, 9.083 dB
+1      6, 9.594 dB     5, 9.003 dB
+2      4, 9.611 dB     3, 9.017 dB
+3      3, 9.463 dB     3, 9.082 dB
+4      4, 9.526 dB     3, 8.847 dB
+5      5, 9.719 dB     4, 9.150 dB
+6      4, 9.473 dB     3, 8.862 dB
+7      4, 9.482 dB     3, 8.801 dB
+8      4, 9.563 dB     3, 8.936 dB
+9      4, 9.522 dB     4, 9.176 dB
+10     3, 9.398 dB     3, 9.009 dB
 ====== =============== ===============
 
-Over the samples the trimmed gain is 9.520 dB mean, 0.080 dB standard
-deviation and 0.246 dB spread at tt, and 8.988 dB, 0.121 dB and 0.332 dB at
+Over the samples the trimmed gain is 9.535 dB mean, 0.091 dB standard
+deviation and 0.321 dB spread at tt, and 8.988 dB, 0.127 dB and 0.375 dB at
 ss_hot. The offset at ss and ff is the IF-only trim's error (section 10).
 
 The DAC is a base of 21 units plus binary 1, 2, 4 and 8 units, mirrored from
@@ -198,6 +198,36 @@ codes 0 and 15 bracket 9.5 dB at every transistor and resistor crossing with
 such sigmas on both sides. The steps run from 0.31 dB between codes 0 and 1
 to 0.11 dB between codes 14 and 15 at tt, and are 0.18 to 0.26 dB next to
 the codes that the corners pick.
+
+6.1 Drift after trim
+~~~~~~~~~~~~~~~~~~~~
+
+`make drift-split` trims at 27 C and 1.8 V and then runs the picked code over
+1.62 to 1.98 V and -20 to 85 C, with the gain split into the terms of
+section 7 (extracted core, results in doc/drift_split.csv). At tt, code 4,
+the gain moves +0.18 dB at -20 C and -0.43 dB at 85 C against 27 C, and
+rises 0.16 to 0.23 dB from 1.62 to 1.98 V. The table gives the trimmed gain
+at the window's four worst cases, each trimmed at its own transistor and
+resistor corner, as the sum of the trim's error, its half step, the supply
+term (against 1.8 V) and the temperature term (against 27 C).
+
+============================== ====== ======== ========= ====== =========== ========
+Case (run)                     Code   Trim     Half step Supply Temperature Gain
+============================== ====== ======== ========= ====== =========== ========
+ss, low R, 1.98 V, -20 C       6      +0.52    +0.02     +0.07  +0.13       10.24 dB
+(ss_hv_cold_lr)
+ff, low R, 1.98 V, -20 C       7      +0.74    +0.01     +0.11  +0.30       10.66 dB
+(ff_cold)
+ss, high R, 1.62 V, 85 C       3      -0.53    -0.03     -0.10  -0.39       8.45 dB
+(ss_hot)
+ff, high R, 1.62 V, 85 C       4      -0.35    +0.06     -0.16  -0.64       8.42 dB
+(ff_lv_hot_hr)
+============================== ====== ======== ========= ====== =========== ========
+
+The terms are in dB. The temperature term is mostly commutation (+0.18 to
++0.31 dB cold, -0.34 to -0.59 dB hot), because the quad's overdrive grows
+with temperature while the LO swing is held. The sixth attempt at the window
+(doc/attempts) gives the whole split.
 
 7 Model
 -------
@@ -320,23 +350,26 @@ part at any of the three corners runs out of the trim range.
 ============================================ =========== =========== ===========
 Figure                                       tt          ss_hot      ff_cold
 ============================================ =========== =========== ===========
-Trimmed gain, mean                           9.75 dB     8.62 dB     10.90 dB
-Trimmed gain, sigma                          0.083 dB    0.082 dB    0.082 dB
-Trimmed gain, lowest and highest             9.49, 9.99  8.41, 8.84  10.63, 11.16
+Trimmed gain, mean                           9.75 dB     8.74 dB     10.78 dB
+Trimmed gain, sigma                          0.075 dB    0.080 dB    0.066 dB
+Trimmed gain, lowest and highest             9.54, 9.95  8.53, 8.94  10.58, 10.98
 Parts at 7 dB or more                        100 %       100 %       100 %
-Parts within 8.5 to 10.5 dB                  100 %       93.3 %      0 %
+Parts within 8.5 to 10.5 dB                  100 %       100 %       0 %
 Parts out of the trim range                  0 %         0 %         0 %
 ============================================ =========== =========== ===========
 
 ff_cold is read at 1.98 V and -20 C, where the trimmed gain stands above the
-window on the transistors as well (10.78 dB, section 5).
+window on the transistors as well (10.66 dB, section 6.1). At ss_hot the
+model reads the parts about 0.3 dB above the transistors (8.45 dB at 1.62 V
+and 85 C on the nominal chip), so its 100 % there is not a yield of the
+transistors.
 
 The LO feedthrough is modelled as its value with no mismatch plus its
 sensitivity to a DC imbalance of the tail currents, which the bench measures
 with a 10 uA imbalance, times an equivalent imbalance. Each sample's own
-feedthrough at tt fits such an imbalance with 0.1 % of its deviation left
-over; the samples give a spread of 18.9 uA. Over 2000 parts the isolation at
-tt has a median of 42.1 dB and a first percentile of 33.5 dB, and 67.8 % of
+feedthrough at tt fits such an imbalance with 0.06 % of its deviation left
+over; the samples give a spread of 20.1 uA. Over 2000 parts the isolation at
+tt has a median of 42.4 dB and a first percentile of 33.7 dB, and 69.7 % of
 the parts reach 40 dB.
 
 8 Drawn core
@@ -376,12 +409,15 @@ the extracted core unless the record says otherwise.
 ============================ =========================== ===================================== ========
 Row                          Worst figure (limit)        Reason                                Attempts
 ============================ =========================== ===================================== ========
-trimmed_gain_window          8.31 dB ss_hot, 10.78 dB    IF-only trim 0.54 to 0.75 dB off at   5
-                             ff_cold (8.5 to 10.5 dB)    the resistor corners, gain falls 0.8
-                                                         to 1.2 dB from -20 to 85 C
-trim_port_error              0.75 dB ff_cold (0.6 dB)    R_in follows the resistor corner      none
-crossing_gain                8.29 dB ff_lv_hot_hr (8.5   gain falls from 27 to 85 C at ff      none
-                             to 10.5 dB)                 with high resistors
+trimmed_gain_window          8.45 dB ss_hot, 10.66 dB    the temperature term exceeds its      6
+                             ff_cold (8.5 to 10.5 dB)    share at all four worst cases
+                                                         (commutation), and the IF-only trim
+                                                         is 0.53 to 0.74 dB off at the
+                                                         resistor corners
+trim_port_error              0.74 dB ff_cold (0.6 dB)    R_in follows R_L at a trimmed gain    none of
+                                                                                               its own
+crossing_gain                8.42 dB ff_lv_hot_hr (8.5   gain falls 0.64 dB from 27 to 85 C    none of
+                             to 10.5 dB)                 at ff with high resistors             its own
 ============================ =========================== ===================================== ========
 
 The targets without a row of their own are listed in signoff/pending too:

@@ -121,8 +121,10 @@ Design runs outside CI are `make sweep` (gain against code), `make gmid` (the
 gm/ID tables) and `make port-table` (the characterised port factor that the
 trim uses, to be regenerated after any change to the input stage or the
 bias). The datasheet's own runs are `make production-trim`, `make im3-slope`,
-`make window-sweep`, `make model-yield` (the model's Monte Carlo yield and LO
-feedthrough) and `make plots`; the datasheet names the run behind each figure.
+`make window-sweep`, `make drift-split` (the trimmed gain over supply and
+temperature, split by gain term), `make model-yield` (the model's Monte Carlo
+yield and LO feedthrough) and `make plots`; the datasheet names the run behind
+each figure.
 
 ## 4 Layout of the repository
 
