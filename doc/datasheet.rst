@@ -95,29 +95,30 @@ the LO pins.
 The table gives the worst figure over the sign-off corners (tt 1.8 V 27 C;
 ss 1.62 V 85 C and -20 C with high resistors; ff 1.98 V -20 C with low
 resistors), with the core extracted (capacitance only) and lo_buffer,
-if_buffer and trim_bias as schematics. Every figure comes from one run of
-`signoff run signoff/anamix.toml` on commit c3d1c6f, the model's agreement
-from the model bench and the noise figure from the noise bench of that run.
-The gain, offset and spread after trim at each process corner and over the
-mismatch samples are given in section 6.
+if_buffer and trim_bias as schematics. Every figure comes from the
+`signoff run signoff/anamix.toml` of one CI run (`bash .ci/run` on a clean
+clone of commit 31d1629), the model's agreement from the model bench and the
+noise figure from the noise bench of that run. The gain, offset and spread
+after trim at each process corner and over the mismatch samples are given in
+section 6, and the drift after trim in section 6.1.
 
 ======================== =========== =================== ============= ==============
 Row                      Limit       Worst (corner)      Typical (tt)  Status
 ======================== =========== =================== ============= ==============
-Conversion gain          >= 8 dB     8.31 dB (ss_hot)    9.56 dB       met
-Trimmed gain window      9.5 +- 1 dB 8.31 to 10.78 dB    8.92 to 9.96  missed
-S11, 0.4 to 2.5 GHz      <= -9 dB    -11.79 dB (ff_cold) -14.39 dB     met
-IIP3, -30 dBm per tone   >= -10 dBm  -3.55 dBm (ss_cold) -2.36 dBm     met
-IF 3 dB bandwidth        >= 200 MHz  729 MHz (ss_hot)    908 MHz       met
-Low-voltage yield        >= 7 dB     8.24 dB (sample 6)  (ss_hot only) met
-Supply current, code 15  <= 13 mA    7.60 mA             7.60 mA       met
+Conversion gain          >= 8 dB     8.45 dB (ss_hot)    9.57 dB       met
+Trimmed gain window      9.5 +- 1 dB 8.45 to 10.66 dB    9.03 to 9.83  missed
+S11, 0.4 to 2.5 GHz      <= -9 dB    -11.91 dB (ff_cold) -14.39 dB     met
+IIP3, -30 dBm per tone   >= -10 dBm  -3.58 dBm (ss_cold) -2.37 dBm     met
+IF 3 dB bandwidth        >= 200 MHz  704 MHz (ss_hot)    859 MHz       met
+Low-voltage yield        >= 7 dB     8.34 dB (sample 7)  (ss_hot only) met
+Supply current, code 15  <= 13 mA    7.49 mA             7.49 mA       met
 Gain at code 5           >= 8 dB     9.79 dB             9.79 dB       met
-Gain at code 5, corners  >= 6 dB     8.81 dB (ss_hot)    9.79 dB       met
-VB loop phase margin     >= 45 deg   73.9 deg (ff_cold)  76.7 deg      met
+Gain at code 5, corners  >= 6 dB     8.93 dB (ss_hot)    9.79 dB       met
+VB loop phase margin     >= 45 deg   74.0 deg (ff_cold)  74.3 deg      met
 Bias start-up            +- 2 %      0.00 %              0.00 %        met
 Model against circuit    <= 0.5 dB   0.17 dB (ss_cold)   0.10 dB       met
-DSB noise figure (est.)  <= 14 dB    14.60 dB (ss_hot)   13.78 dB      stretch, missed
-LO-IF isolation, samples >= 40 dB    36.76 dB (sample 9) 45.59 dB      stretch, missed
+DSB noise figure (est.)  <= 14 dB    14.59 dB (ss_hot)   13.78 dB      stretch, missed
+LO-IF isolation, samples >= 40 dB    36.62 dB (sample 9) 46.18 dB      stretch, missed
 ======================== =========== =================== ============= ==============
 
 The gain rows read the differential IF amplitude over the RF pin amplitude.
@@ -145,7 +146,7 @@ slope, because the upper product at -45 dBm lies within ten times its
 numerical floor. The two-tone plan places the f2 - f1 beat on the lower IM3
 product and twice the first IF tone on the upper one, so second-order
 products can reach both bins. The model's IIP3 from the held input stage's
-static transfer is 3.5 dBm at tt (2.5 to 4.1 dBm over the corners), so the
+static transfer is 3.6 dBm at tt (2.6 to 4.1 dBm over the corners), so the
 input stage's own third-order term does not set the measured IIP3.
 
 6 Trim
@@ -191,8 +192,8 @@ deviation and 0.321 dB spread at tt, and 8.988 dB, 0.127 dB and 0.375 dB at
 ss_hot. The offset at ss and ff is the IF-only trim's error (section 10).
 
 The DAC is a base of 21 units plus binary 1, 2, 4 and 8 units, mirrored from
-a 176-unit reference. The gain at a fixed code spreads over the ten samples by
-0.18 dB (sample sigma at code 5, mix bench at tt, 9.44 to 10.02 dB), and
+a 161-unit reference. The gain at a fixed code spreads over the ten samples by
+0.155 dB (sample sigma at code 5, mix bench at tt, 9.37 to 9.95 dB), and
 codes 0 and 15 bracket 9.5 dB at every transistor and resistor crossing with
 0.98 dB or more to spare (row trim_range), which covers 0.15 dB plus four
 such sigmas on both sides. The steps run from 0.31 dB between codes 0 and 1
@@ -254,23 +255,23 @@ section 5 (extracted core).
 ======== ====== ===== =========== ======= ===== ========= ============ =====
 Corner   R_in   Tail  Commutation R_L     A_if  Model     Transistors  Error
 ======== ====== ===== =========== ======= ===== ========= ============ =====
-tt       40.4   0.773 0.831       334.0   0.923 9.89 dB   9.79 dB      0.10
-ss_hot   46.8   0.715 0.803       387.5   0.927 8.96 dB   8.81 dB      0.15
-ss_cold  44.4   0.734 0.850       372.4   0.928 9.80 dB   9.63 dB      0.17
-ff_cold  34.5   0.823 0.844       282.5   0.921 10.47 dB  10.41 dB     0.06
+tt       40.4   0.773 0.830       334.0   0.924 9.89 dB   9.79 dB      0.10
+ss_hot   46.6   0.720 0.802       387.5   0.929 9.08 dB   8.93 dB      0.15
+ss_cold  44.7   0.729 0.850       372.5   0.930 9.71 dB   9.54 dB      0.17
+ff_cold  34.8   0.819 0.844       282.6   0.921 10.35 dB  10.29 dB     0.06
 ======== ====== ===== =========== ======= ===== ========= ============ =====
 
 R_in and R_L are in ohm and the error in dB. The quad's DC switching law over
 the same gate waveform gives a quasi-static commutation of 0.95 to 0.98; the
-running quad passes 0.84 to 0.87 of that, because its tail and gate
+running quad passes 0.85 to 0.87 of that, because its tail and gate
 capacitances charge within each LO transition. The held followers give an
-A_if of 0.964 to 0.970; with the quad running they lose about 4 % more, because
+A_if of 0.967 to 0.971; with the quad running they lose about 4 % more, because
 they mix the sum product at 4.85 GHz with the common-mode ripple at twice the
 LO on the IF nodes back to the IF. doc/gain_code.png shows the model's
 16-code sweep at each corner.
 
-The same bench reads the LO feedthrough at the IF with no mismatch (45.1 dB
-isolation at tt, 47.4 dB at ss_hot, 47.0 dB at ss_cold and 45.4 dB at
+The same bench reads the LO feedthrough at the IF with no mismatch (45.6 dB
+isolation at tt, 47.6 dB at ss_hot, 47.9 dB at ss_cold and 46.3 dB at
 ff_cold) and the third-order term of the held input stage's static transfer.
 
 7.1 Port and IF response
@@ -295,15 +296,15 @@ if_bandwidth benches at each corner, all from the sign-off run of section 5.
 Corner   S11, model (code)      S11, transistors       IF 3 dB, model IF 3 dB,
                                 (code)                                transistors
 ======== ====================== ====================== ============== ==============
-tt       -14.50 dB (15)         -14.39 dB (15)         902 MHz        908 MHz
-ss_hot   -14.06 dB (0)          -14.22 dB (0)          736 MHz        729 MHz
-ss_cold  -14.39 dB (0)          -14.58 dB (0)          823 MHz        806 MHz
-ff_cold  -11.90 dB (15)         -11.79 dB (15)         >= 1000 MHz    >= 1000 MHz
+tt       -14.50 dB (15)         -14.39 dB (15)         859 MHz        859 MHz
+ss_hot   -14.21 dB (0)          -14.36 dB (0)          709 MHz        704 MHz
+ss_cold  -14.26 dB (0)          -14.45 dB (0)          788 MHz        774 MHz
+ff_cold  -12.02 dB (15)         -11.91 dB (15)         >= 1000 MHz    >= 1000 MHz
 ======== ====================== ====================== ============== ==============
 
 The model holds the quad in one state for the port, while the s11 bench
 takes the worse of both LO states. The two agree within 0.19 dB, and the
-bandwidths within 2.2 %. At ff_cold both IF responses stay within 3 dB up to
+bandwidths within 1.9 %. At ff_cold both IF responses stay within 3 dB up to
 the last tone at 1 GHz, so both figures there are lower bounds. doc/s11.png
 and doc/if_response.png draw the model's curves dashed over the
 transistors'.
@@ -333,15 +334,15 @@ from the sign-off run of section 5.
 ============================== ============================== ===========================
 Figure                         Model                          Transistors (same chips)
 ============================== ============================== ===========================
-Trimmed gain, ss_hot, samples  8.53 to 8.79 dB                8.24 to 8.51 dB
-Picked code, ss_hot, samples   3 to 5, the same as the        2 to 4
+Trimmed gain, ss_hot, samples  8.62 to 8.85 dB                8.34 to 8.67 dB
+Picked code, ss_hot, samples   3 to 5, the same as the        3 to 5
                                transistors or one above
-LO-IF isolation, tt, samples   36.62 dB lowest                36.76 to 46.42 dB
+LO-IF isolation, tt, samples   36.47 dB lowest                36.62 to 47.81 dB
 ============================== ============================== ===========================
 
-On the same sample the model reads the trimmed gain 0.1 to 0.4 dB above the
-transistors, in line with its 0.15 dB error at ss_hot and the code it picks
-one above in four samples.
+On the same sample the model reads the trimmed gain 0.12 to 0.45 dB above
+the transistors, in line with its 0.15 dB error at ss_hot and the code it
+picks one above in three samples (the largest differences).
 
 The Monte Carlo of 2000 parts at each corner, trimmed at 27 C and 1.8 V and
 read at the corner's own supply and temperature, gives the figures below. No
@@ -388,15 +389,15 @@ bypass capacitors. The layout plot is doc/mixer_core_layout.png.
 -------
 
 The plots are made by tools/plots.py from the runs named in their captions,
-each with the extracted core. doc/gain_code.png (the model's gain against
-trim code at each corner, with the whole circuit at code 5), doc/s11.png (S11
-against frequency) and doc/if_response.png (IF response), the last two with
-the model's curves dashed, are drawn from the model, s11 and if_bandwidth
-benches of the sign-off run of section 5 (`make plots` makes the same runs
-itself). doc/gain_window.png (trimmed gain against temperature at 1.62 and
-1.98 V) is drawn from `make window-sweep` on the same commit.
-doc/mixer_core_layout.png is the drawn low-threshold core, rendered by `make
-layout-png`.
+each with the extracted core, all from `make plots` on the netlists of
+commit 31d1629. doc/gain_code.png (the model's gain against trim code at
+each corner, with the whole circuit at code 5), doc/s11.png (S11 against
+frequency) and doc/if_response.png (IF response), the last two with the
+model's curves dashed, are drawn from its model, s11 and if_bandwidth runs,
+which give the same figures as the CI run of section 5. doc/gain_window.png
+(trimmed gain against temperature at 1.62 and 1.98 V) is drawn from its
+window sweep. doc/mixer_core_layout.png is the drawn low-threshold core,
+rendered by `make layout-png`.
 
 10 Known limits
 ---------------
@@ -421,11 +422,12 @@ crossing_gain                8.42 dB ff_lv_hot_hr (8.5   gain falls 0.64 dB from
 ============================ =========================== ===================================== ========
 
 The targets without a row of their own are listed in signoff/pending too:
-the LO swing held within 3 %, a DAC step of 0.2 dB next to the picked codes
-(0.18 to 0.26 dB, one attempt), and a gain spread at a fixed code of about
-0.15 dB (0.18 dB). The quad gate replica of the third version's plan is not
-built yet. The quad keeps at least 72.5 mV of margin at every crossing, which
+the LO swing held within 3 % (-3.6 % at ff, 1.62 V, 85 C with low
+resistors), a DAC step of 0.2 dB next to the picked codes (0.18 to 0.26 dB,
+one attempt), and a gain spread at a fixed code of about 0.15 dB
+(0.155 dB). The quad gate replica of the third version's plan is not built
+yet. The quad keeps at least 72.6 mV of margin at every crossing, which
 meets the row's 50 mV but not the 100 mV under which the plan builds the
 replica, so the replica is listed as a part not yet built. The stretch
 rows (noise figure and LO isolation over mismatch) and the tool item on
-core_s11 are explained there.
+core_s11 are explained there. The drawn core covers 11187 um2.

@@ -1072,25 +1072,29 @@ and splits the gain into Gin, Tail, Commutation, R_L and A_if. The record of
 the window's sixth attempt gives its figures and doc/drift_split.csv the
 whole split.
 
-At tt the gain rose 0.20 to 0.27 dB from 1.62 to 1.98 V. A third of that was
-the LO swing (+3.6 %) and the follower gain, because PREF's current rose
-5 % through the drain of XMNP and every copy of PREF followed it. A cascode
-on XMNP with its gate at NCAS cured that, but the first bias_startup run
-read -100 % at every code: NCAS is made from PREF's own current, so the
+At tt the gain rose 0.20 to 0.27 dB from 1.62 to 1.98 V. About 0.1 dB of
+that came through the LO swing (+3.6 %) and the follower gain, because
+PREF's current rose 5 % through the drain of XMNP and every copy of PREF
+followed it. A cascode on XMNP with its gate at NCAS cured that, but
+bias_startup (``signoff sim signoff/anamix.toml startup --corner tt``) then
+read -100 % at both codes. NCAS is made from PREF's own current, so the
 circuit rested at zero after the supply ramp. XMSN0 to XMSN3 now keep NCAS
 off zero. A gate on IREF instead left XMNP at 0.1 V, in triode, and cut
 NB_LO by 21 %. The NB_LO copy in lo_buffer and the follower sinks were then
 made longer, since their drain voltages follow VDD. The rise is now 0.16 to
-0.23 dB, of which Tail is the largest share. Holding the quad gates at
-1.62 V while VDD went to 1.98 V took only a quarter of the Tail share, so
-its cause is still open.
+0.23 dB, of which Tail is the largest share. In a scratch copy of the tt runs
+of ``make drift-split`` at 85 C, holding the quad gates and XMQR's gate at
+1.62 V while VDD went to 1.98 V took only a quarter of the Tail share, so its
+cause is still open.
 
 Widening the constant-gm pair six times at the same current moved it near
 weak inversion and raised the slope of I0 from 0.22 to 0.25 %/K in the
 running circuit. An op of the pair four times wider settled at a tenth of
 the current, so the start-up of the wide pair was checked with bias_startup
-at tt, ss_cold and ff_cold. The trimmed gain at tt now moves +0.18 and
+at tt, ss_cold and ff_cold, and the CI run meets bias_startup and
+crossing_bias_startup at every corner and crossing. The trimmed gain at tt now moves +0.18 and
 -0.43 dB at -20 and 85 C. The commutation term dominates at both ends,
 because the quad's overdrive grows with temperature while the swing is held.
-A quad gate level 100 mV under VDD gave back only 0.03 dB at ff, 85 C, and
-8.6 % more swing gave back 0.13 dB there.
+In scratch copies of the ff_lv_hot_hr runs at 1.8 V, a quad gate level
+100 mV under VDD gave back only 0.03 dB of the loss from 27 to 85 C, and
+8.6 % more swing gave back 0.13 dB at 85 C.

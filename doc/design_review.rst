@@ -189,7 +189,8 @@ fails but a margin used by other findings is lost.
        -0.30 dB hot at tt).
      - row crossing_gain at ss_hv_cold_lr and ff_lv_hot_hr (crossings
        configuration); row trimmed_gain_window; the sixth window attempt,
-       with each term of the budget measured at its case.
+       with each term of the budget measured at its case by the drift_split
+       bench.
    * - R4-2
      - Fifteen steps of at most 0.2 dB span 3.0 dB. The corners take about
        1.4 dB of it, and the IF reading's sigma over mismatch was at least
@@ -214,5 +215,6 @@ fails but a margin used by other findings is lost.
        as +0.05 dB cold and -0.30 dB hot at tt. More gain at 85 C may come
        from an LO swing that rises with temperature, with the quad gate
        replica holding the quad's margin.
-     - row trimmed_gain_window (trim_window at tt, ss_hot and ff_cold) with
-       the drift split by term; row crossing_gain at the hot crossings.
+     - row trimmed_gain_window (trim_window at tt, ss_hot and ff_cold); the
+       drift split by term of ``make drift-split`` (drift_split bench,
+       doc/drift_split.csv); row crossing_gain at the hot crossings.
