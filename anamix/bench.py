@@ -31,6 +31,11 @@ def header_value(pattern, header):
     return float(match.group(1))
 
 
+def condition_label(vdd, temp):
+    """Supply and temperature as a figure name part, 1.62 V and -20 C as 1v62_m20c."""
+    return f"{vdd:.2f}".replace(".", "v") + f"_{temp}c".replace("-", "m")
+
+
 def _replace_once(pattern, replacement, text):
     result, count = re.subn(pattern, replacement, text, flags=re.M)
     if count != 1:

@@ -13,7 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anamix import measure  # noqa: E402
 from anamix.bench import (CAPTURE, F_LO, TRIM_TEMP, TRIM_TONE, TRIM_VDD,  # noqa: E402
-                          Testbench, core_probes, header_value, print_trim, trim_at_test)
+                          Testbench, condition_label, core_probes, header_value, print_trim,
+                          trim_at_test)
 from anamix.parallel import run_all  # noqa: E402
 from anamix.trim import TARGET_DB  # noqa: E402
 
@@ -34,10 +35,6 @@ NODES = ["if_p", "if_n", "rf", "rf_src", "rf_ac", "xdut.ifp_i", "xdut.ifn_i", "x
 TERMS = ["gin", "tail", "commutation", "r_l", "a_if"]
 
 
-def label(vdd, temp):
-    return f"{vdd:.2f}".replace(".", "v") + f"_{temp}c".replace("-", "m")
-
-
 # ----------------------------------------------------------------------------
 # one point
 # ----------------------------------------------------------------------------
@@ -52,7 +49,7 @@ def capture(testbench, probes, code, vdd, temp):
                f"wrdata split.dat {' '.join(vectors)}\n"
                ".endc\n.end")
     folder, _ = testbench.run(testbench.deck(control, {"code": code}, temp=temp, vdd=vdd),
-                              f"split_{label(vdd, temp)}")
+                              f"split_{condition_label(vdd, temp)}")
     t, data = measure.read_wrdata(folder / "split.dat", NODES + list(currents))
     for role, probe in probes.items():
         data[role] = (-1 if probe.reversed else 1) * probe.fingers * data[role]
@@ -136,13 +133,13 @@ def main():
 
     for (vdd, temp), values in split.items():
         for name in ("gain_db", "i0_ma", "r_in_ohm", "r_l_ohm", "lo_swing_mv", "tail", "commutation", "a_if"):
-            print(f"{label(vdd, temp)}_{name} = {values[name]:.4f}")
+            print(f"{condition_label(vdd, temp)}_{name} = {values[name]:.4f}")
 
     # temperature at 1.8 V, and supply at each temperature, by term
     reference = split[(TRIM_VDD, TRIM_TEMP)]
     for temp in (-20, 85):
         for name, value in shift_db(split[(TRIM_VDD, temp)], reference).items():
-            print(f"temp_{label(TRIM_VDD, temp)}_{name} = {value:.4f}")
+            print(f"temp_{condition_label(TRIM_VDD, temp)}_{name} = {value:.4f}")
     for temp in TEMPERATURES:
         for name, value in shift_db(split[(1.98, temp)], split[(1.62, temp)]).items():
             print(f"supply_{temp}c_{name}".replace("-", "m") + f" = {value:.4f}")

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anamix import measure  # noqa: E402
 from anamix.bench import (CAPTURE, F_LO, TRIM_TEMP, TRIM_TONE, TRIM_VDD,  # noqa: E402
-                          Testbench, print_trim, trim_at_test)
+                          Testbench, condition_label, print_trim, trim_at_test)
 
 CONDITIONS = [
     (1.62, -20),
@@ -34,8 +34,7 @@ def main():
             label = f"window_{vdd}v_{temp}c"
             t, v = testbench.capture(label, CAPTURE[1], {"code": trim.code}, temp=temp, vdd=vdd)
             gain = measure.conversion_gain_db(t, v["if_p"], v["if_n"], v["rf"], f_rf, f_rf - F_LO, *CAPTURE)
-        label = f"{vdd:.2f}".replace(".", "v") + f"_{temp}c".replace("-", "m")
-        print(f"gain_{label}_db = {gain:.4f}")
+        print(f"gain_{condition_label(vdd, temp)}_db = {gain:.4f}")
         print(f"gain_db = {gain:.4f}")
 
 

@@ -6,14 +6,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from anamix.bench import Testbench, mix_figures, print_trim, trim_at_test  # noqa: E402
+from anamix.bench import Testbench, condition_label, mix_figures, print_trim, trim_at_test  # noqa: E402
 
 TEMPERATURES = [-20, 5, 27, 55, 85]
 SUPPLIES     = [1.62, 1.98]
-
-
-def label(vdd, temp):
-    return f"{vdd:.2f}".replace(".", "v") + f"_{temp}c".replace("-", "m")
 
 
 def main():
@@ -27,7 +23,7 @@ def main():
             folder, _ = testbench.mix(f"sweep_{vdd}v_{temp}c", trim.code, temp=temp, vdd=vdd)
             gain = mix_figures(folder)["gain_db"]
             gains.append(gain)
-            print(f"gain_{label(vdd, temp)}_db = {gain:.4f}", flush=True)
+            print(f"gain_{condition_label(vdd, temp)}_db = {gain:.4f}", flush=True)
 
     print(f"gain_min_db = {min(gains):.4f}")
     print(f"gain_max_db = {max(gains):.4f}")

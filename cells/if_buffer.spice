@@ -19,8 +19,8 @@ CD2 IF_N VDD 36f                          $ p-well junction estimate
 * sinks
 * ----------------------------------------------------------------------------
 
-* Length 1, because at 0.5 the sink current rose 9 % from 1.62 to 1.98 V and
-* A_if with it.
+* Length 1, because at 0.5 the sink current rose 5.6 % from 1.62 to 1.98 V
+* (4.4 % now) and A_if with it.
 XM3 IF_P NB_IF VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=20 ad=23.2 as=27.84 pd=165.8 ps=198.96   $ 10 units, 0.5 mA
 XM4 IF_N NB_IF VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=20 ad=23.2 as=27.84 pd=165.8 ps=198.96   $ 10 units, 0.5 mA
 

@@ -52,8 +52,9 @@ XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32 
 * temperature and corner. Their offset set most of the DAC current's spread
 * (4.8 % at one sigma with 8/0.15 and 32/0.15), hence the area. At six times
 * the width of 128/0.3 and 512/0.3 they run near weak inversion, where the
-* Vgs difference across XRR is mostly its thermal-voltage share, and the
-* reference rises 0.27 %/K from -20 to 85 C (0.24 %/K at the narrower pair).
+* Vgs difference across XRR is mostly its thermal-voltage share. At tt the
+* reference then rises 0.25 %/K and the DAC current 0.27 %/K from -20 to 85 C
+* (0.21 and 0.24 %/K with the narrower pair).
 XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.3  w=768 nf=96  ad=111.36 as=112.52 pd=27.84 ps=42.05
 XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.3  w=3072 nf=384 ad=445.44 as=446.6 pd=111.36 ps=123.54  $ 4x XMR1, body on source
 XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=8 l=11.5   $ sets the reference, about 112 uA at tt

@@ -81,7 +81,15 @@ def test_terms_without_rf_fail():
     t, v = capture()
     v["rf"] = 0 * t
     v["rf_src"] = 0 * t
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="no RF tone"):
+        bench.terms(t, v, 1.8)
+
+
+def test_terms_without_if_fail():
+    t, v = capture()
+    for node in ("xdut.ifp_i", "xdut.ifn_i", "if_p", "if_n"):
+        v[node] = np.full_like(t, 1.6)
+    with pytest.raises(ValueError, match="no IF tone"):
         bench.terms(t, v, 1.8)
 
 
@@ -159,3 +167,11 @@ def test_split_probes_refuse_a_missing_device():
     with pytest.raises(ValueError, match="gate lon_i"):
         core_probes(schematic.replace("XM3  IFP_I LON_I TAILB", "XM3  IFP_I LOP_I TAILB"),
                     devices=bench.SPLIT_DEVICES)
+
+
+def test_condition_label():
+    from anamix.bench import condition_label
+
+    assert condition_label(1.62, -20) == "1v62_m20c"
+    assert condition_label(1.8, 27) == "1v80_27c"
+    assert condition_label(1.98, 85) == "1v98_85c"
