@@ -20,8 +20,8 @@ XRBN  LO_N VSS  VSS sky130_fd_pr__res_high_po w=0.69 l=30.73   $ 15 kohm
 * switching pair
 * ----------------------------------------------------------------------------
 
-XM1   OUTN LO_P TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06   $ wide for 2 mA with tail headroom at 1.62 V
-XM2   OUTP LO_N TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06   $ wide for 2 mA with tail headroom at 1.62 V
+XM1   OUTN LO_P TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06   $ wide for 2 mA with tail headroom at 1.62 V
+XM2   OUTP LO_N TAIL VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06   $ wide for 2 mA with tail headroom at 1.62 V
 
 * ----------------------------------------------------------------------------
 * loads
@@ -46,9 +46,9 @@ XRLN4 VDD  OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3
 * XMTD copies the tail through XMPR, a scaled pair device at the input common
 * mode, so XMTD sits at the tail's own drain voltage. The tail then keeps its
 * ratio when the common mode follows VDD, where a plain diode lost 5 %.
-XM3   TAIL TD   VSS  VSS sky130_fd_pr__nfet_01v8 w=576 l=1 nf=72 ad=83.52 as=85.84 pd=20.88 ps=37.46   $ 18 x XMTD, 2.0 mA
-XMTD  TR   TD   VSS  VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
-XMPR  TD   VCMR TR   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16     $ TR within 15 mV of the tail's mean
+XM3   TAIL TD   VSS  VSS sky130_fd_pr__nfet_01v8 w=576 l=1 nf=72 ad=83.52 as=85.84 pd=596.88 ps=613.46   $ 18 x XMTD, 2.0 mA
+XMTD  TR   TD   VSS  VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMPR  TD   VCMR TR   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16     $ TR within 15 mV of the tail's mean
 XCTD  TD   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 1.8 pF against the tail's 2 x LO ripple
 
 * common mode replica, 2/3 of VDD
@@ -63,10 +63,10 @@ XRCB2 RC2  VSS  VSS sky130_fd_pr__res_high_po w=0.69 l=30.73
 
 * The cascode gate is VCMR and never node A. On A it closes a second,
 * positive loop through XMP0 and XMPA that outgains the main one.
-XMR0  RC   NB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74    $ copy of the NB_LO diode
+XMR0  RC   NB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74    $ copy of the NB_LO diode
 XMRC  PR   VCMR RC   VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP0  PR   PR   VDD  VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9      $ long, for a copy that holds over VDD
-XMPA  A    PR   VDD  VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
+XMP0  PR   PR   VDD  VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9      $ long, for a copy that holds over VDD
+XMPA  A    PR   VDD  VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * ----------------------------------------------------------------------------
 * swing reference
@@ -78,7 +78,7 @@ XMPA  A    PR   VDD  VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 p
 * two thirds) sets the temperature coefficient and was tuned on the mix bench for a
 * flat gate swing at tt, -20 to 85 C.
 XMG1  A    B    VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMG2  PG   AG   SG   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
+XMG2  PG   AG   SG   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XRG1  SG   RG1  VSS  sky130_fd_pr__res_high_po w=1.41 l=3                                             $ degeneration, lowers the loop's crossover
 XRG2  RG1  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=3
 XCA   A    VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35                                                   $ 2.5 pF dominant pole, 77 deg margin or more
@@ -87,11 +87,11 @@ XCA   A    VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35                            
 * with a series source across it. It carries no DC current and adds a pole
 * far above the loop's crossover.
 XRS   A    AG   sky130_fd_pr__res_generic_po w=1 l=1                                                   $ about 50 ohm
-XMP1  PG   PG   VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
-XMP2  B    PG   VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
-XMP4  TD   PG   VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74       $ drain near B, so it copies XMP2 over VDD
+XMP1  PG   PG   VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMP2  B    PG   VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMP4  TD   PG   VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74       $ drain near B, so it copies XMP2 over VDD
 
-XMW   B    B    SW   VSS sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=32 ad=37.12 as=39.44 pd=9.28 ps=25.86  $ weak inversion at 70 uA
+XMW   B    B    SW   VSS sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86  $ weak inversion at 70 uA
 XRW1  SW   RW1  VSS  sky130_fd_pr__res_high_po w=1.41 l=3
 XRW2  RW1  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=3
 

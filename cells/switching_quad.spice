@@ -9,10 +9,10 @@
 * Each pair sits in its own p-well tied to its tail. Without body effect Vgs_q
 * falls by about 0.15 V, and that lifts the tails and gives M5 its headroom at
 * 1.62 V, while the quad keeps about 0.1 V above Vdsat at the picked code.
-XM1  IFP_I LOP_I TAILA TAILA sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
-XM2  IFN_I LON_I TAILA TAILA sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
-XM3  IFP_I LON_I TAILB TAILB sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
-XM4  IFN_I LOP_I TAILB TAILB sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
+XM1  IFP_I LOP_I TAILA TAILA sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XM2  IFN_I LON_I TAILA TAILA sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XM3  IFP_I LON_I TAILB TAILB sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XM4  IFN_I LOP_I TAILB TAILB sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * ----------------------------------------------------------------------------
 * loads

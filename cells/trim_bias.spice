@@ -9,22 +9,22 @@
 * ----------------------------------------------------------------------------
 
 * 16 fingers of 1 um
-XMREF  IREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=4.64  ps=7.22
+XMREF  IREF  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=20.64  ps=23.22
 
 * Cascoded, because PREF's current rose 5 % from 1.62 to 1.98 V, and the LO
 * swing and the follower current with it.
-XMNP   NPC   IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=4.64  ps=7.22
-XMNPC  PREF  NCAS  NPC   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=16  nf=4  ad=2.32  as=2.9   pd=1.16  ps=6.9
-XMPR   PREF  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMNP   NPC   IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=16 ad=2.32  as=2.61  pd=20.64  ps=23.22
+XMNPC  PREF  NCAS  NPC   VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=16  nf=4  ad=2.32  as=2.9   pd=17.16  ps=22.9
+XMPR   PREF  PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
 
 * ----------------------------------------------------------------------------
 * fixed tail references
 * ----------------------------------------------------------------------------
 
-XMPL   NB_LO PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMNL   NB_LO NB_LO VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=32  nf=4  ad=4.64  as=6.96  pd=1.16  ps=17.74  $ long, as XMR0 of lo_buffer copies it at another drain voltage
-XMPI   NB_IF PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=2  ad=2.32  as=4.64  pd=0.58  ps=9.16    $ one sink unit
+XMPL   NB_LO PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMNL   NB_LO NB_LO VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=32  nf=4  ad=4.64  as=6.96  pd=33.16  ps=49.74  $ long, as XMR0 of lo_buffer copies it at another drain voltage
+XMPI   NB_IF PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMNI   NB_IF NB_IF VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=16  nf=2  ad=2.32  as=4.64  pd=16.58  ps=25.16    $ one sink unit
 
 * ----------------------------------------------------------------------------
 * cascode biases
@@ -42,7 +42,7 @@ XMSN1  SN1   VSS   SN2   VDD  sky130_fd_pr__pfet_01v8 l=8   w=0.42 nf=1 ad=0.12 
 XMSN2  SN2   VSS   SN3   VDD  sky130_fd_pr__pfet_01v8 l=8   w=0.42 nf=1 ad=0.12  as=0.12  pd=1.42  ps=1.42
 XMSN3  SN3   VSS   VDD   VDD  sky130_fd_pr__pfet_01v8 l=8   w=0.42 nf=1 ad=0.12  as=0.12  pd=1.42  ps=1.42
 XMNQ   PCAS  IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 6.25 uA
-XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32  as=4.64  pd=0.58  ps=9.16
+XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32  as=4.64  pd=16.58  ps=25.16
 
 * ----------------------------------------------------------------------------
 * constant-gm reference
@@ -55,50 +55,50 @@ XMPP   PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 l=4   w=16  nf=2  ad=2.32 
 * Vgs difference across XRR is mostly its thermal-voltage share. At tt the
 * reference then rises 0.25 %/K and the DAC current 0.27 %/K from -20 to 85 C
 * (0.21 and 0.24 %/K with the narrower pair).
-XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.3  w=768 nf=96  ad=111.36 as=112.52 pd=27.84 ps=42.05
-XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.3  w=3072 nf=384 ad=445.44 as=446.6 pd=111.36 ps=123.54  $ 4x XMR1, body on source
+XMR1   NR    NR    VSS   VSS  sky130_fd_pr__nfet_01v8 l=0.3  w=768 nf=96  ad=111.36 as=112.52 pd=795.84 ps=810.05
+XMR2   N2C   NR    SR2   SR2  sky130_fd_pr__nfet_01v8 l=0.3  w=3072 nf=384 ad=445.44 as=446.6 pd=3183.36 ps=3195.54  $ 4x XMR1, body on source
 XRR    SR2   VSS   VSS  sky130_fd_pr__res_high_po w=8 l=11.5   $ sets the reference, about 112 uA at tt
-XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=256 nf=32 ad=37.12 as=38.28 pd=9.28  ps=17.74  $ long, little DIBL
+XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=256 nf=32 ad=37.12 as=38.28 pd=265.28  ps=273.74  $ long, little DIBL
 
 * The start-up current flows through XMCR into XMR1, so the reference can never
 * rest at zero current, and it also sets the gate of the cascode XMR2C.
 XMSU   NCR   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ about 1.2 uA
-XMCR   NCR   NCR   NR    VSS  sky130_fd_pr__nfet_01v8 l=1    w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16   $ weak inversion
+XMCR   NCR   NCR   NR    VSS  sky130_fd_pr__nfet_01v8 l=1    w=8   nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ weak inversion
 
 * cascoded PMOS mirror, equal branch currents over supply
-XMRPA  NAC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=32 ad=23.2  as=24.65 pd=9.28  ps=11.74
-XMRPAC NR    PCAS  NAC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=320 nf=32 ad=46.4  as=49.3  pd=9.28  ps=21.74
-XMRPB  NBC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=32 ad=23.2  as=24.65 pd=9.28  ps=11.74
-XMRPBC NB    PCAS  NBC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=320 nf=32 ad=46.4  as=49.3  pd=9.28  ps=21.74
+XMRPA  NAC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=32 ad=23.2  as=24.65 pd=169.28  ps=171.74
+XMRPAC NR    PCAS  NAC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=320 nf=32 ad=46.4  as=49.3  pd=329.28  ps=341.74
+XMRPB  NBC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=32 ad=23.2  as=24.65 pd=169.28  ps=171.74
+XMRPBC NB    PCAS  NBC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=320 nf=32 ad=46.4  as=49.3  pd=329.28  ps=341.74
 
 * The follower closes the PMOS diode a Vgs above its gate, which leaves room
 * for the cascode XMR2C at 1.62 V. The diode node NB has a high impedance, so
 * XCNB makes it the dominant pole of that local loop, well below the pole at PR.
-XMRF   VDD   NB    PR    PR   sky130_fd_pr__nfet_01v8 l=0.5 w=48  nf=16 ad=6.96  as=7.54  pd=4.64  ps=8.32   $ body on source
-XMRFN  PR    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=9.28  ps=9.86   $ 100 uA
+XMRF   VDD   NB    PR    PR   sky130_fd_pr__nfet_01v8 l=0.5 w=48  nf=16 ad=6.96  as=7.54  pd=52.64  ps=56.32   $ body on source
+XMRFN  PR    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=41.28  ps=41.86   $ 100 uA
 XCNB   NB    VSS   sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 
 * copy into the DAC reference
-XMTP   NTC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=32 ad=23.2  as=24.65 pd=9.28  ps=11.74
-XMTPC  NT    PCAS  NTC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=320 nf=32 ad=46.4  as=49.3  pd=9.28  ps=21.74
-XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=322 nf=161 ad=46.69 as=46.98 pd=46.69 ps=46.98  $ 161 DAC units
+XMTP   NTC   PR    VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=160 nf=32 ad=23.2  as=24.65 pd=169.28  ps=171.74
+XMTPC  NT    PCAS  NTC   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=320 nf=32 ad=46.4  as=49.3  pd=329.28  ps=341.74
+XMT    NT    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=322 nf=161 ad=46.69 as=46.98 pd=368.69 ps=368.98  $ 161 DAC units
 
 * ----------------------------------------------------------------------------
 * trim DAC
 * ----------------------------------------------------------------------------
 
 * base of 21 units plus a binary 1, 2, 4, 8; a unit is one 2/2 um finger
-XMB    DS    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=42  nf=21 ad=6.38  as=6.38  pd=10.38 ps=10.38
+XMB    DS    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=42  nf=21 ad=6.38  as=6.38  pd=52.38 ps=52.38
 XM0    D0    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=2   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XS0    DS    TRIM0 D0    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM1    D1    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=4   nf=2  ad=0.58  as=1.16  pd=0.58  ps=5.16
-XS1    DS    TRIM1 D1    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=4  nf=2  ad=0.58  as=1.16  pd=0.58  ps=5.16
-XM2    D2    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=8   nf=4  ad=1.16  as=1.74  pd=1.16  ps=5.74
-XS2    DS    TRIM2 D2    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=8  nf=4  ad=1.16  as=1.74  pd=1.16  ps=5.74
-XM3    D3    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=16  nf=8  ad=2.32  as=2.9   pd=2.32  ps=6.9
-XS3    DS    TRIM3 D3    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8  ad=2.32  as=2.9   pd=2.32  ps=6.9
+XM1    D1    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=4   nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
+XS1    DS    TRIM1 D1    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=4  nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
+XM2    D2    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=8   nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
+XS2    DS    TRIM2 D2    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=8  nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
+XM3    D3    NT    VSS   VSS  sky130_fd_pr__nfet_01v8 l=2   w=16  nf=8  ad=2.32  as=2.9   pd=18.32  ps=22.9
+XS3    DS    TRIM3 D3    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8  ad=2.32  as=2.9   pd=18.32  ps=22.9
 
-XMDC   X     NCAS  DS    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=2  ad=1.16  as=2.32  pd=0.58  ps=9.16
+XMDC   X     NCAS  DS    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
 
 * ----------------------------------------------------------------------------
 * VB regulation loop
@@ -111,65 +111,65 @@ XMDC   X     NCAS  DS    VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=8   nf=2  ad=1.16 
 * The sky130 models shift the current of a device with its finger count,
 * differently at each process corner, so every ratio here is made of
 * repeated instances of one geometry.
-XMPS0  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS1  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS2  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS3  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS4  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS5  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS6  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS7  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS8  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS9  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS10  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS11  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS12  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS13  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS14  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS15  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS16  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS17  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS18  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS19  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS20  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS21  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS22  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPS23  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPX   Y     PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPS0  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS1  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS2  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS3  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS4  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS5  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS6  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS7  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS8  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS9  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS10  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS11  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS12  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS13  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS14  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS15  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS16  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS17  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS18  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS19  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS20  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS21  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS22  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPS23  PSI   PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPX   Y     PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
 * Each mirror device has a cascode of one geometry with its gate at PG, so the
 * drains PSI and Y sit a Vsg of equal density above PG, within 10 mV at every
 * corner and supply, whatever PS and X do. Without the 24 on the sense side,
 * PS (a Vgs of XMLS above PG) and Y differed by up to 230 mV over the corners.
-XMPSC0 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC1 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC2 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC3 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC4 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC5 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC6 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC7 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC8 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC9 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC10 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC11 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC12 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC13 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC14 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC15 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC16 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC17 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC18 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC19 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC20 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC21 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC22 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPSC23 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
-XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=2.32  ps=22.9
+XMPSC0 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC1 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC2 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC3 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC4 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC5 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC6 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC7 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC8 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC9 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC10 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC11 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC12 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC13 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC14 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC15 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC16 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC17 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC18 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC19 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC20 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC21 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC22 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPSC23 PS    PG    PSI   PSI  sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9
 
 * The follower lifts PS a Vgs above the mirror gate, which keeps XMQR in
 * saturation with its drain at PS.
-XMLS   VDD   PS    PG    PG   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=1.16  ps=8.32   $ body on source, so PS - PG does not follow VDD
-XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=9.28  ps=9.86   $ 100 uA
+XMLS   VDD   PS    PG    PG   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=13.16  ps=20.32   $ body on source, so PS - PG does not follow VDD
+XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=41.28  ps=41.86   $ 100 uA
 XCPS   PS    VSS   sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * The pass device may run in triode at 1.62 V and -20 C; it stays near weak
@@ -177,7 +177,7 @@ XCPS   PS    VSS   sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * tied to VDD, so that X follows supply steps.
 * XRG is where the vb_loop testbench opens the loop for its two injections.
 XRG    X     XG    sky130_fd_pr__res_generic_po w=1 l=2
-XMPB   VB    XG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=40 ad=58    as=60.9  pd=11.6  ps=32.18
+XMPB   VB    XG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=40 ad=58    as=60.9  pd=411.6  ps=432.18
 XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ----------------------------------------------------------------------------
@@ -192,20 +192,20 @@ XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * a 1/2 copy of the quad puts TR about 55 mV under the mean of TAILA at ss,
 * -20 C, 1.62 V. At three times XM5R neared triode there, and I0 fell 1.5 %
 * from 1.62 to 1.98 V with low resistors.
-XMQR   PS    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=40 ad=23.2  as=23.78 pd=11.6  ps=16.82
-XM5R   TR    VB    S5R   S5R  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=120 nf=24 ad=17.4 as=18.125 pd=6.96 ps=12.25
+XMQR   PS    VDD   TR    TR   sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=40 ad=23.2  as=23.78 pd=171.6  ps=176.82
+XM5R   TR    VB    S5R   S5R  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=120 nf=24 ad=17.4 as=18.125 pd=126.96 ps=132.25
 XR1R0 S5R R1R1 sky130_fd_pr__res_generic_po w=12 l=7.2
 XR1R1 R1R1 RFR sky130_fd_pr__res_generic_po w=12 l=7.2
 XR2R0 RFR R2R1 sky130_fd_pr__res_generic_po w=12 l=7.2
 XR2R1 R2R1 G6R sky130_fd_pr__res_generic_po w=12 l=7.2
-XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=120 nf=24 ad=17.4 as=18.125 pd=6.96 ps=12.25
+XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=120 nf=24 ad=17.4 as=18.125 pd=126.96 ps=132.25
 
 * Load of the pass device, not sensed: a 1/8 stack from VB with no quad copy
 * and the sixteen R1 copies in one resistor. It keeps the pole at VB, which
 * lost its DC path when XMQR left it.
-XM5B   VB    VB    S5B   S5B  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32
+XM5B   VB    VB    S5B   S5B  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=31.74  ps=42.32
 XRB    S5B   G6B   sky130_fd_pr__res_generic_po w=4 l=38.4
-XM6B   G6B   G6B   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=1.74  ps=12.32
+XM6B   G6B   G6B   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=31.74  ps=42.32
 
 * ----------------------------------------------------------------------------
 * VC replica
@@ -214,11 +214,11 @@ XM6B   G6B   G6B   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6  ad=4
 * One twelfth of the VB replica current. XMQC puts the drain of XM8R at the mean
 * level of TAILB, as XMQR does for TR, so the replica copies the DIBL of M8.
 * XMPK keeps VC alive at power-up, while XMPS is still off.
-XMPC0  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
-XMPC1  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=1.16  ps=11.74
+XMPC0  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+XMPC1  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
 XMPK   VC    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.6 uA start-up
-XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3  ad=1.74  as=2.32  pd=0.87  ps=9.74   $ as XMQR
-XM8R   T8R   VC    D7R   D7R  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=15 nf=3  ad=2.175 as=2.9   pd=0.87  ps=8.74   $ two thirds of M8's density, against M8's own DIBL
-XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=0.58  ps=11.16  $ M6 density
+XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3  ad=1.74  as=2.32  pd=12.87  ps=21.74   $ as XMQR
+XM8R   T8R   VC    D7R   D7R  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=15 nf=3  ad=2.175 as=2.9   pd=15.87  ps=23.74   $ two thirds of M8's density, against M8's own DIBL
+XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16  $ M6 density
 
 .ends trim_bias
