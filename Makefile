@@ -9,7 +9,8 @@ CONFIG  := signoff/anamix.toml
 CORNER  ?= tt
 
 .PHONY: all setup gmid port-table port-table-built mix test pytest signoff gds layout-png sweep clean \
-        model production-trim im3-slope window-sweep model-yield plots drift-split
+        model production-trim im3-slope window-sweep model-yield plots drift-split \
+        commutation-split
 
 all: test
 
@@ -85,6 +86,11 @@ drift-split: gds
 		--out build/signoff/drift_split_crossings
 	$(PYTHON) tools/drift_split.py build/signoff/drift_split/spec/drift_split \
 		build/signoff/drift_split_crossings/spec/drift_split --out doc/drift_split.csv
+
+commutation-split: gds
+	$(SIGNOFF) sim $(CONFIG) commutation_split --corner ff_cold,ss_hot -j 2 --out build/signoff/commutation_split
+	$(SIGNOFF) sim signoff/crossings.toml commutation_split --corner ff_lv_hot_hr \
+		--out build/signoff/commutation_split_crossings
 
 window-sweep: gds
 	$(SIGNOFF) sim $(CONFIG) window_sweep --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/window_sweep

@@ -330,31 +330,43 @@ def print_trim(trim, port_gain):
 # ----------------------------------------------------------------------------
 
 F_RF = 2.45e9
+R_SOURCE = 50.0
 MIX_PERIODS = ((10e-9, 30e-9), (30e-9, 50e-9))
 
 
 def mix_figures(folder):
-    """Gain, settling, LO isolation, LO offset and quad gate swing from the mix capture."""
+    """Gain, settling, LO isolation and offset, LO levels and running S11 from the mix capture."""
     import numpy as np
 
-    names = ["if_p", "if_n", "rf", "lo_p", "lo_n", "lop_i", "lon_i"]
+    names = ["if_p", "if_n", "rf", "lo_p", "lo_n", "lop_i", "lon_i", "rf_src", "rf_ac"]
     t, v = measure.read_wrdata(Path(folder) / "mix_tran.dat", names)
     f_if = F_RF - F_LO
     gains = [measure.conversion_gain_db(t, v["if_p"], v["if_n"], v["rf"], F_RF, f_if, *window)
              for window in MIX_PERIODS]
 
     first = MIX_PERIODS[0]
+    grid = np.linspace(*first, 20001)
     lo_diff = v["lo_p"] - v["lo_n"]
     lo_pin = abs(measure.tone(t, lo_diff, F_LO, *first))
     lo_at_if = abs(measure.tone(t, v["if_p"] - v["if_n"], F_LO, *first))
     lo_gate = abs(measure.tone(t, v["lop_i"] - v["lon_i"], F_LO, *first))
-    grid = np.linspace(*first, 20001)
+    lo_pin_grid = np.interp(grid, t, lo_diff)
+
+    # input match under the running LO, from the pin voltage and the source current
+    v_rf = measure.tone(t, v["rf"], F_RF, *first)
+    i_rf = measure.tone(t, (v["rf_src"] - v["rf_ac"]) / R_SOURCE, F_RF, *first)
+    if not (abs(v_rf) > 0 and abs(i_rf) > 0):
+        raise ValueError("no RF tone at the pin")
+    z_in = v_rf / i_rf
 
     return {
         "gain_db":            gains[0],
         "gain_period2_db":    gains[1],
         "gain_settling_db":   abs(gains[1] - gains[0]),
         "lo_if_isolation_db": 20 * np.log10(lo_pin / lo_at_if),
-        "lo_offset_mv":       1000 * np.mean(np.interp(grid, t, lo_diff)),
+        "lo_offset_mv":       1000 * np.mean(lo_pin_grid),
+        "lo_pin_pp_mv":       1000 * (lo_pin_grid.max() - lo_pin_grid.min()),
+        "lo_pin_fund_pp_mv":  2000 * lo_pin,
         "lo_swing_mv":        1000 * lo_gate,
+        "s11_running_db":     20 * np.log10(abs((z_in - R_SOURCE) / (z_in + R_SOURCE))),
     }

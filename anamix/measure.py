@@ -267,6 +267,11 @@ def read_wrdata(path, names):
             raise ValueError(f"{path}: scale columns differ")
         columns = data[:, 1::2]
     elif width == len(names) + 1:
+        # 2k columns also fit k vectors that each carry the scale, so such a
+        # file with every even column equal to the first is refused
+        if width % 2 == 0 and np.all(data[:, 0::2] == data[:, :1]):
+            raise ValueError(f"{path}: {width} columns look like {width // 2} vectors with their scales, "
+                             f"not {len(names)}")
         columns = data[:, 1:]
     else:
         raise ValueError(f"{path}: {width} columns do not fit {len(names)} vectors")
@@ -283,6 +288,29 @@ def _numeric(field):
     except ValueError:
         return False
     return True
+
+
+# ----------------------------------------------------------------------------
+# edge slope
+# ----------------------------------------------------------------------------
+
+def crossing_slope(t, v, start, stop):
+    """Mean |dv/dt| at the zero crossings of v within [start, stop], in V/s.
+
+    Each crossing's slope is the secant of the two samples around it. Fewer
+    than two rising or two falling crossings is no figure.
+    """
+    times, values = _window(t, v, start, stop)
+    below = values < 0
+    index = np.nonzero(below[:-1] != below[1:])[0]
+    dt = times[index + 1] - times[index]
+    if np.any(dt <= 0):
+        raise ValueError("a crossing falls between two samples at one time")
+    slopes = (values[index + 1] - values[index]) / dt
+    rising, falling = slopes[slopes > 0], slopes[slopes < 0]
+    if rising.size < 2 or falling.size < 2:
+        raise ValueError(f"{rising.size} rising and {falling.size} falling crossings in [{start}, {stop}]")
+    return float(np.mean(np.abs(slopes)))
 
 
 # ----------------------------------------------------------------------------

@@ -39,8 +39,13 @@ TERMS = ["gin", "tail", "commutation", "r_l", "a_if"]
 # one point
 # ----------------------------------------------------------------------------
 
-def capture(testbench, probes, code, vdd, temp):
-    """Pins, internal IF and LO nodes and the core currents at one supply and temperature."""
+def capture(testbench, probes, code, vdd, temp, name=None, edit=None, f_rf=TRIM_TONE[0], f_lo=F_LO,
+            keep=False):
+    """Pins, internal IF and LO nodes and the core currents at one supply and temperature.
+
+    edit, where given, rewrites the deck text (another LO drive or tail), and
+    keep returns the capture itself with the terms.
+    """
     currents = {role: probe("id") for role, probe in probes.items()}
     vectors = [f"v({node})" for node in NODES] + list(currents.values())
     control = (".control\n"
@@ -48,18 +53,18 @@ def capture(testbench, probes, code, vdd, temp):
                f"tran 1p {CAPTURE[1]} 0 4p\n"
                f"wrdata split.dat {' '.join(vectors)}\n"
                ".endc\n.end")
-    folder, _ = testbench.run(testbench.deck(control, {"code": code}, temp=temp, vdd=vdd),
-                              f"split_{condition_label(vdd, temp)}")
+    deck = testbench.deck(control, {"code": code, "frf": f_rf}, temp=temp, vdd=vdd)
+    folder, _ = testbench.run(edit(deck) if edit else deck, name or f"split_{condition_label(vdd, temp)}")
     t, data = measure.read_wrdata(folder / "split.dat", NODES + list(currents))
     for role, probe in probes.items():
         data[role] = (-1 if probe.reversed else 1) * probe.fingers * data[role]
-    return terms(t, data, vdd)
+    values = terms(t, data, vdd, f_rf, f_lo)
+    return (values, t, data) if keep else values
 
 
-def terms(t, v, vdd):
+def terms(t, v, vdd, f_rf=TRIM_TONE[0], f_lo=F_LO):
     """Gain terms of one capture: G = Gin Tail (2/pi) Commutation R_L A_if."""
-    f_rf, _ = TRIM_TONE
-    f_if = f_rf - F_LO
+    f_if = f_rf - f_lo
     window = CAPTURE
 
     def mean(x):
@@ -88,7 +93,7 @@ def terms(t, v, vdd):
     gain = port / abs(v_rf)
     core_gain = core / abs(v_rf)
     commutation = core_gain / ((2 / math.pi) * tail * r_l / r_in)
-    lo_swing = abs(measure.tone(t, np.asarray(v["xdut.lop_i"]) - np.asarray(v["xdut.lon_i"]), F_LO, *window))
+    lo_swing = abs(measure.tone(t, np.asarray(v["xdut.lop_i"]) - np.asarray(v["xdut.lon_i"]), f_lo, *window))
 
     return {
         "gain_db":     20 * math.log10(gain),

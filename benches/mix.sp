@@ -24,12 +24,12 @@ CRF  rf_ac rf 10p
 * runs
 * ----------------------------------------------------------------------------
 .control
-save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i)
+save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i) v(rf_src) v(rf_ac)
 save @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmdc.msky130_fd_pr__nfet_01v8[id]
 tran 1p 50n 0 4p
 
 * capture and settling check: two IF periods after 10 ns
-wrdata mix_tran.dat v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i)
+wrdata mix_tran.dat v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i) v(rf_src) v(rf_ac)
 
 * VB regulation, replica current against 24 times the DAC current
 meas tran i_replica avg @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8_lvt[id] from=10n to=50n

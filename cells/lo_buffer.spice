@@ -8,13 +8,13 @@
 * input bias
 * ----------------------------------------------------------------------------
 
-* Each pin gets its own divider at 2/3 of VDD (1.20 V at 1.8 V, 5.0 kohm
-* Thevenin). The common mode sits above 1.0 V to keep the tail out of triode
-* at ss and 1.62 V. A bench couples in through at most 330 fF.
-XRTP  VDD  LO_P VSS sky130_fd_pr__res_high_po w=0.69 l=14.81   $ 7.5 kohm
-XRBP  LO_P VSS  VSS sky130_fd_pr__res_high_po w=0.69 l=30.73   $ 15 kohm
-XRTN  VDD  LO_N VSS sky130_fd_pr__res_high_po w=0.69 l=14.81   $ 7.5 kohm
-XRBN  LO_N VSS  VSS sky130_fd_pr__res_high_po w=0.69 l=30.73   $ 15 kohm
+* Both pins are biased from VCMR, the common-mode replica at 2/3 of VDD
+* (1.20 V at 1.8 V). No DC current flows in XRIP and XRIN, so their mismatch
+* gives no offset between the pins, where two dividers gave up to 11 mV. The
+* common mode sits above 1.0 V to keep the tail out of triode at ss and
+* 1.62 V. A bench couples in through at most 330 fF.
+XRIP  VCMR LO_P VSS sky130_fd_pr__res_high_po w=0.69 l=9.5     $ 5.0 kohm
+XRIN  VCMR LO_N VSS sky130_fd_pr__res_high_po w=0.69 l=9.5     $ 5.0 kohm
 
 * ----------------------------------------------------------------------------
 * switching pair
@@ -56,6 +56,7 @@ XRCT1 VDD  RC1  VSS sky130_fd_pr__res_high_po w=0.69 l=14.81
 XRCT2 RC1  VCMR VSS sky130_fd_pr__res_high_po w=0.69 l=14.81
 XRCB1 VCMR RC2  VSS sky130_fd_pr__res_high_po w=0.69 l=30.73
 XRCB2 RC2  VSS  VSS sky130_fd_pr__res_high_po w=0.69 l=30.73
+XCCM  VCMR VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                   $ 0.8 pF against the pins' common-mode ripple
 
 * ----------------------------------------------------------------------------
 * fixed current from NB_LO

@@ -172,20 +172,24 @@ def test_headroom_needs_a_capture():
 # quad gate swing from the mix capture
 # ----------------------------------------------------------------------------
 
-MIX_VECTORS = ["if_p", "if_n", "rf", "lo_p", "lo_n", "lop_i", "lon_i"]
+MIX_VECTORS = ["if_p", "if_n", "rf", "lo_p", "lo_n", "lop_i", "lon_i", "rf_src", "rf_ac"]
 
 
-def write_mix_capture(folder, differential, common=0.0, vectors=MIX_VECTORS):
-    """A mix_tran.dat in wrdata's layout with the given gate swings at the LO."""
+def write_mix_capture(folder, differential, common=0.0, vectors=MIX_VECTORS, z_in=40.0):
+    """A mix_tran.dat in wrdata's layout with the given gate swings at the LO
+    and a resistive input of z_in ohm behind the 50 ohm source."""
     import numpy as np
 
     t = np.arange(25001) * 2e-12
     lo = np.cos(2 * np.pi * bench.F_LO * t)
     if_tone = 0.02 * np.sin(2 * np.pi * (bench.F_RF - bench.F_LO) * t)
+    rf_tone = 0.01 * np.sin(2 * np.pi * bench.F_RF * t)
     signals = {
         "if_p":  0.78 + if_tone + 1e-4 * lo,
         "if_n":  0.78 - if_tone,
-        "rf":    0.72 + 0.01 * np.sin(2 * np.pi * bench.F_RF * t),
+        "rf":    0.72 + rf_tone,
+        "rf_ac": rf_tone,
+        "rf_src": rf_tone * (z_in + 50.0) / z_in,
         "lo_p":  1.2 + 0.15 * lo,
         "lo_n":  1.2 - 0.15 * lo,
         "lop_i": 1.8 + (differential / 2 + common) * lo,
@@ -204,6 +208,27 @@ def test_gate_swing_known_answer(tmp_path):
     figures = bench.mix_figures(tmp_path)
     assert figures["lo_swing_mv"] == pytest.approx(414.2, rel=1e-3)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(0.04 / 0.01), abs=0.01)
+
+
+def test_lo_pin_level_known_answer(tmp_path):
+    # pins at 1.2 V plus and minus 150 mV of cosine: 600 mV peak to peak differential
+    write_mix_capture(tmp_path, 0.4142)
+    figures = bench.mix_figures(tmp_path)
+    assert figures["lo_pin_pp_mv"] == pytest.approx(600.0, rel=1e-3)
+    assert figures["lo_pin_fund_pp_mv"] == pytest.approx(600.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("z_in, s11_db", [(40.0, 20 * math.log10(10 / 90)), (25.0, 20 * math.log10(25 / 75)),
+                                          (100.0, 20 * math.log10(50 / 150))])
+def test_running_s11_known_answer(tmp_path, z_in, s11_db):
+    write_mix_capture(tmp_path, 0.4142, z_in=z_in)
+    assert bench.mix_figures(tmp_path)["s11_running_db"] == pytest.approx(s11_db, abs=0.01)
+
+
+def test_running_s11_needs_the_source_columns(tmp_path):
+    write_mix_capture(tmp_path, 0.4142, vectors=MIX_VECTORS[:7])
+    with pytest.raises(ValueError):
+        bench.mix_figures(tmp_path)
 
 
 def test_gate_swing_in_common_mode_reads_nothing(tmp_path):

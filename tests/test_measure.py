@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from anamix.measure import (UndecidedError, bandwidth_mhz, conversion_gain_db, floor, iip3_dbm,
-                            read_wrdata, tone)
+                            read_wrdata, tone, crossing_slope)
 from anamix.measure import slope_db_per_db
 
 F_LO   = 2.40e9
@@ -276,6 +276,15 @@ def test_wrdata_garbled(tmp_path, text):
         read_wrdata(path, ["if_p", "rf"])
 
 
+def test_wrdata_with_fewer_paired_vectors_is_refused(tmp_path):
+    # two vectors with their scales are four columns, which also fit three
+    # vectors on one shared scale
+    path = tmp_path / "run.txt"
+    path.write_text(PAIRED)
+    with pytest.raises(ValueError, match="look like 2 vectors"):
+        read_wrdata(path, ["if_p", "rf", "lo_p"])
+
+
 def test_wrdata_missing(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "absent.txt", ["if_p", "rf"])
@@ -324,3 +333,33 @@ def test_slope_of_mixed_orders_lies_between():
 def test_slope_bad_input(levels, outputs):
     with pytest.raises(ValueError):
         slope_db_per_db(levels, outputs)
+
+
+# ----------------------------------------------------------------------------
+# edge slope
+# ----------------------------------------------------------------------------
+
+def test_crossing_slope_of_a_sine():
+    # 0.3 V peak at 2.4 GHz crosses zero at 2 pi f A, 4.524 V/ns
+    t = np.linspace(0, 10e-9, 20001)
+    v = 0.3 * np.sin(2 * np.pi * 2.4e9 * t + 0.3)
+    assert crossing_slope(t, v, 1e-9, 9e-9) == pytest.approx(2 * np.pi * 2.4e9 * 0.3, rel=1e-3)
+
+
+def test_crossing_slope_of_unequal_edges():
+    # a ramp rising at 3 V/ns and falling at 1.5 V/ns averages 2.25 V/ns in either order
+    period = 1e-9
+    t = np.linspace(0, 8e-9, 80001)
+    phase = (t % period) / period
+    rising_first = np.where(phase < 1 / 3, -0.5 + 3 * phase, 0.5 - 1.5 * (phase - 1 / 3))
+    falling_first = -rising_first[::-1]
+    for v in (rising_first, falling_first):
+        assert crossing_slope(t, v, 1e-9, 7e-9) == pytest.approx(2.25e9, rel=1e-3)
+
+
+def test_crossing_slope_needs_crossings():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError, match="crossings"):
+        crossing_slope(t, 0.2 + 0.1 * np.sin(2 * np.pi * 1e9 * t), 1e-9, 9e-9)
+    with pytest.raises(ValueError):
+        crossing_slope(t, np.full(t.size, np.nan), 1e-9, 9e-9)

@@ -240,7 +240,7 @@ def plot_s11(bench_folder, out, model_folder=None):
     kind = netlist_kind(folders)
     models = {folder.name: read_model_s11(model_folder, folder.name) for folder in folders} if model_folder else {}
 
-    figure, axes = new_figure("S11, worst over every trim code and LO state",
+    figure, axes = new_figure("S11, worst over every trim code",
                               "Frequency (GHz)", "S11 (dB)")
     for folder in folders:
         freqs, worst, _ = read_s11(folder / "s11_sweep.dat")
