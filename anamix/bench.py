@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from anamix import measure
-from anamix.kit import run_ngspice
+from anamix.kit import NFETS, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "mix.sp"
@@ -141,7 +141,6 @@ class Testbench:
 # found from the gate and channel nets of mixer_core. Internal nets of an
 # instance take its name as a prefix (xin_s5), as in the extracted netlist.
 CORE = "xdut.xcore"
-NFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 CORE_DEVICES = {
     "m5": ("vb",     "taila",  "xin_s5"),
     "m7": ("xin_g6", "xin_d7", "vss"),

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from anamix.bench import _subcircuits
+from anamix.kit import NFETS
 
 # ----------------------------------------------------------------------------
 # bands and groups
@@ -32,7 +33,6 @@ OPTIONAL_IF  = ("dummy",)
 BLOCK_GROUPS = {"xbias": "bias", "xif": "followers", "xlo": "lo"}
 
 CORE_PATH   = "xdut.xcore"
-NFETS       = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 QUAD_GATES  = {"lop_i", "lon_i"}
 INPUT_GATES = {"vb", "vc", "xin_g6"}
 CORE_MODELS = {

@@ -62,7 +62,7 @@ XMR2C  NB    NCR   N2C   VSS  sky130_fd_pr__nfet_01v8 l=1    w=256 nf=32 ad=37.1
 
 * The start-up current flows through XMCR into XMR1, so the reference can never
 * rest at zero current, and it also sets the gate of the cascode XMR2C.
-XMSU   NCR   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ about 1.2 uA
+XMSU   NCR   PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1.24 uA at tt
 XMCR   NCR   NCR   NR    VSS  sky130_fd_pr__nfet_01v8 l=1    w=8   nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ weak inversion
 
 * cascoded PMOS mirror, equal branch currents over supply
@@ -211,13 +211,22 @@ XM6B   G6B   G6B   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6  ad=4
 * VC replica
 * ----------------------------------------------------------------------------
 
-* One twelfth of the VB replica current. XMQC puts the drain of XM8R at the mean
-* level of TAILB, as XMQR does for TR, so the replica copies the DIBL of M8.
-* XMPK keeps VC alive at power-up, while XMPS is still off.
+* One twelfth of the VB replica current. XMQC hangs from VC, not from PS as
+* XMQR does, and VC stays near 1.22 V. T8R therefore follows VDD only while
+* XMQC is in saturation and falls behind TAILB as the supply rises. At 1.98 V
+* XMQC is in triode and XM8R, with its drain 26 mV under VC, runs nearly as a
+* diode. Operating point at tt, code 5, with TAILB and M8 averaged over a mix
+* transient:
+*   VDD      VC       T8R      TAILB    XMQC Vds/Vdsat   XM8R Vds   M8 Vds
+*   1.62 V   1.229 V  0.907 V  0.958 V  321/63 mV        293 mV     357 mV
+*   1.8 V    1.219 V  1.071 V  1.139 V  147/69 mV        456 mV     537 mV
+*   1.98 V   1.213 V  1.187 V  1.320 V   26/96 mV        571 mV     714 mV
+* XMPK keeps VC alive at power-up, while XMPS is still off. It stays on and
+* adds 3.4 % to the current of XM8R.
 XMPC0  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
 XMPC1  VC    PG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=2   w=20  nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
-XMPK   VC    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.6 uA start-up
-XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3  ad=1.74  as=2.32  pd=12.87  ps=21.74   $ as XMQR
+XMPK   VC    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ start-up, 1.24 uA at tt
+XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3  ad=1.74  as=2.32  pd=12.87  ps=21.74   $ quad copy, gate at VDD
 XM8R   T8R   VC    D7R   D7R  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=15 nf=3  ad=2.175 as=2.9   pd=15.87  ps=23.74   $ two thirds of M8's density, against M8's own DIBL
 XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16  $ M6 density
 

@@ -421,6 +421,13 @@ crossing_gain                8.42 dB ff_lv_hot_hr (8.5   gain falls 0.64 dB from
                              to 10.5 dB)                 at ff with high resistors             its own
 ============================ =========================== ===================================== ========
 
+The row trim_port_error is a term of the window's budget and crossing_gain at
+ff_lv_hot_hr one of its cases, and the window's sixth attempt measured and
+analysed both. Neither row has an attempt of its own.
+The wider input stage, both low-threshold input stages and the first attempt
+at i0_supply also read crossing_gain at some crossings, but none of them
+aimed at it.
+
 The targets without a row of their own are listed in signoff/pending too:
 the LO swing held within 3 % (-3.6 % at ff, 1.62 V, 85 C with low
 resistors), a DAC step of 0.2 dB next to the picked codes (0.18 to 0.26 dB,

@@ -2,20 +2,22 @@
 .. design_review.rst: findings of the plan reviews and their coverage
 .. ===========================================================================
 
-==========================
+===========================
 anamix Design Review Record
-==========================
+===========================
 
 1 Findings
 ==========
 
-The plan was reviewed twice before design work, and its second and third
-versions once each, by reviewers who had only the requirements and the plan. Each finding below
-was worked as a concrete case.
+The plan was reviewed twice before design work, and its second, third and
+fourth versions once each, by reviewers who had only the requirements and the
+plan. Each finding below was worked as a concrete case.
 The table gives the failing case, its severity, the fix, and the test or run
 that covers it. Severity is *binding* where a binding row of the specification
-fails, *stretch* where only a stretch row fails, and *margin* where no row
-fails but a margin used by other findings is lost.
+fails, *stretch* where only a stretch row fails, *own* where only a row of the
+project's own fails, *check* where a requirement of the specification's check
+fails that has no row (LVS, the CI time), and *margin* where no row fails but
+a margin used by other findings is lost.
 
 .. list-table::
    :header-rows: 1
@@ -218,3 +220,77 @@ fails but a margin used by other findings is lost.
      - row trimmed_gain_window (trim_window at tt, ss_hot and ff_cold); the
        drift split by term of ``make drift-split`` (drift_split bench,
        doc/drift_split.csv); row crossing_gain at the hot crossings.
+   * - R5-1
+     - A swing proportional to absolute temperature is 15.7 % lower at -20 C.
+       At the sixth window attempt's 0.0093 dB of gain per per cent of swing
+       (27 C, and less when cold) it gives back only 0.10 to 0.15 dB of the
+       +0.30 dB temperature term, so ff with low resistors at 1.98 V and
+       -20 C sums to 10.51 to 10.56 dB against the specification's 10.5 dB.
+     - binding
+     - The gain against the swing is measured at -20, 27 and 85 C at the worst
+       cases first, the law's slope is set from those sensitivities, and a
+       wider quad carries the rest. The LO pair keeps its tail and drains out
+       of triode at 1.62 V and 85 C with the largest tail that the law asks
+       for.
+     - the sensitivity table of the seventh window attempt; row
+       trimmed_gain_window at ff_cold; row crossing_gain at ss_hv_cold_lr
+       (crossings configuration); the eighth window attempt, with the swing
+       law, not yet run.
+   * - R5-2
+     - At ff with high resistors, 1.62 V and 85 C, holding V_pk/Vov_q gives
+       back only 0.16 to 0.26 dB of the measured -0.59 dB commutation term, so
+       the square law does not explain it. At the measured 0.015 dB per per
+       cent, the -0.64 dB temperature term held to a -0.25 dB share needs +26
+       to +36 % of swing at the gates and 51 to 71 mV more on the on gate's
+       peak, not the plan's 20 % and 40 mV.
+     - binding
+     - The slope no longer comes from the square law. A run at one fifth of
+       the RF and LO frequencies splits the commutation term into the
+       crossing's share and a frequency-dependent loss, and the slope and the
+       rise of the on gate come from measured sensitivities.
+     - the split runs and the drift split at ff_lv_hot_hr, ss_hot and ff_cold
+       in the seventh window attempt; row crossing_gain at ff_lv_hot_hr
+       (crossings configuration); the eighth window attempt, not yet run.
+   * - R5-3
+     - Shown in part. The replica's quad copies XMQR and XMQC keep their gates
+       at VDD, so quad gates lowered to VG would put the replica's tail off
+       the real tails and move I0 against its DAC target, and vb_regulation
+       would miss. The estimate that the quad-plus-M5 sum at ff, 1.62 V, 85 C
+       is at most 170 mV does not stand, because the crossings run measures
+       263 mV there (quad 81.5 mV, M5 181.6 mV at ff_lv_hot_lr).
+     - own
+     - m_q is set from the sum measured at both ff hot crossings with the
+       swing law and the quad width in place. XMQR and XMQC take their gates
+       from VG.
+     - rows crossing_margin_quad, crossing_margin_m5 and
+       crossing_vb_regulation at every crossing and row vb_regulation at every
+       corner, in the eighth window attempt, which builds VG and is not yet
+       run.
+   * - R5-4
+     - The matching table interleaved devices whose bodies are on different
+       nets. The followers XM1 and XM2 of if_buffer have their bodies on IF_P
+       and IF_N, so one isolated p-well shorts the IF outputs. XMR2 of the
+       constant-gm pair has its body on SR2 and XMR1 on VSS. In a shared well
+       XMR2 sees about 56 mV of source-body voltage against a Vgs difference
+       of about 56 mV, which lowers the reference and I0 by about 20 %,
+       outside the DAC's spare.
+     - binding
+     - Each follower sits in its own isolated p-well, the two mirrored. XMR2
+       has its own isolated p-well, with XMR1 split symmetrically about it.
+     - Not run yet. LVS of if_buffer and trim_bias, and I0 at code 5 in
+       trim_bias's own configuration, come with the drawing of lo_buffer,
+       if_buffer and trim_bias, which is not built yet.
+   * - R5-5
+     - Extraction writes one device a finger. The drawn core's 8 schematic
+       MOSFETs are 258 extracted devices, and trim_bias has 104 MOSFETs with
+       1,537 fingers, lo_buffer 15 with 170 and if_buffer 4 with 56. A deck
+       with all three extracted carries about 2,000 MOSFETs in place of about
+       380, while CI already takes 28 to 30 minutes against the
+       specification's 30 minutes.
+     - check
+     - Before a block is drawn, one trim run with its devices split a finger
+       each is timed, and the most repeated benches (trim, 14 runs) are
+       shortened until CI holds 30 minutes with every block extracted.
+     - Not run yet. The CI time of each configuration is measured with the
+       drawing of lo_buffer, if_buffer and trim_bias, which is not built
+       yet.

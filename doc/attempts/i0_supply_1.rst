@@ -8,7 +8,12 @@ Attempt 1 at i0_supply
 Change
 ------
 
-The cell of this attempt is kept on the branch attempt-dac, not on main.
+The netlist change of this attempt is not kept on main, neither on a branch
+nor as a patch, and the text below is its only description. Main has neither
+the four changes to the reference nor the shorter XRR. XMSU still feeds XMR1
+through XMCR, XMR2C still has its gate on NCR, XMPP is 16 um wide in two
+fingers, NCAS still comes from the uncascoded XMPQ on PREF, and XRR is
+11.5 um long.
 
 The DAC current rose 1.0 to 2.0 % from 1.62 to 1.98 V (transient at the
 picked code, extracted core). The constant-gm reference drops only about

@@ -8,7 +8,15 @@ Attempt at the VB headroom with a low-threshold input stage
 Change
 ------
 
-The cells of this attempt are kept on the branch attempt-lvt, not on main.
+The cells of this attempt are not kept on main. Main keeps the netlist
+change of the second low-threshold attempt instead, as
+vb_headroom_lvt_2.patch beside its record, *Second attempt at the VB headroom
+with a low-threshold input stage*, whose section Change lists it device by
+device. That patch keeps the low-threshold devices and the 25 DAC units of
+XMT set here, and differs in three ways: M5 to M8 are at the full
+240/0.15 um with their replicas scaled to match, the drain of XMQR moves
+from VB to VDD, and an unsensed load stack is added on VB. It therefore does
+not give the figures below.
 
 The stack under VB is VB = Vgs5 + I0 (R1 + R2) + Vgs6, and at ss, 1.62 V it
 reaches VDD. This attempt builds M5, M6, M7 and M8 as
