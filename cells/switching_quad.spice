@@ -17,7 +17,11 @@ XM4  IFN_I LOP_I TAILB TAILB sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 a
 * ----------------------------------------------------------------------------
 * loads
 * ----------------------------------------------------------------------------
-* R_L of 330 ohm sets the gain against R_b
-XRL1 VDD IFP_I VSS sky130_fd_pr__res_high_po w=4 l=2.85
-XRL2 VDD IFN_I VSS sky130_fd_pr__res_high_po w=4 l=2.85
+* R_L of 330 ohm sets the gain against R_b. Each load is two units in
+* parallel, drawn A B B A between two dummies. The pair reads 331.6 ohm at tt,
+* 0.9 % below one unit of w=4, as the kit widens each head by 0.16 um.
+XRL1_1 VDD IFP_I VSS sky130_fd_pr__res_high_po w=2 l=2.85
+XRL1_2 VDD IFP_I VSS sky130_fd_pr__res_high_po w=2 l=2.85
+XRL2_1 VDD IFN_I VSS sky130_fd_pr__res_high_po w=2 l=2.85
+XRL2_2 VDD IFN_I VSS sky130_fd_pr__res_high_po w=2 l=2.85
 .ends switching_quad

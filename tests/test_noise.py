@@ -222,7 +222,8 @@ def test_schematic_core_groups():
     assert core["xdut.xcore.xin.xm5"] == "input"
     assert core["xdut.xcore.xin.xr2"] == "input"
     assert core["xdut.xcore.xquad.xm3"] == "quad"
-    assert core["xdut.xcore.xquad.xrl2"] == "loads"
+    assert core["xdut.xcore.xquad.xrl1_2"] == "loads"
+    assert core["xdut.xcore.xquad.xrl2_1"] == "loads"
 
 
 def test_unknown_core_device_fails():

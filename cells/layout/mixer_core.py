@@ -446,24 +446,30 @@ def mirror_pair(canvas):
 
 
 def loads(canvas, y):
-    """RL1 and RL2 between two dummies, all four on one RPM window."""
-    width, length = 4.0, 2.85
-    centres = [-7.5, -2.5, 2.5, 7.5]
-    pads = []
-    for centre in centres:
+    """RL1 (IFP_I) and RL2 (IFN_I) as two units each, interdigitated A B B A
+    between two dummies, all six on one RPM window. Returns each unit's net
+    and its bottom and top pads, and the VDD line over the top pads."""
+    width, length, pitch = 2.0, 2.85, 3.0
+    nets = ["dummy", "IFP_I", "IFN_I", "IFN_I", "IFP_I", "dummy"]
+    centres = [(index - (len(nets) - 1) / 2) * pitch for index in range(len(nets))]
+    units = []
+    for centre, net in zip(centres, nets):
         _, (bottom, top) = res_high_po(canvas, centre - width / 2, y, width, length)
-        pads.append((bottom, top))
+        units.append((net, bottom, top))
     window = Box(centres[0] - width / 2, y - 2.3, centres[-1] + width / 2, y + length + 2.3)
     canvas.rect("rpm", window.grow(0.2))
     canvas.rect("psdm", window.grow(0.2))
     canvas.rect("npc", window.grow(0.1))
-    for bottom, top in (pads[0], pads[3]):
-        canvas.rect("met1", Box(bottom.x0, bottom.y0, bottom.x1, top.y1))
-    line = Box(centres[0] - width / 2, pads[0][1].y0, centres[-1] + width / 2, pads[0][1].y1)
-    canvas.rect("met2", line)
-    for bottom, top in pads:
+
+    # dummies shorted, all tops on VDD
+    for net, bottom, top in units:
+        if net == "dummy":
+            canvas.rect("met1", Box(bottom.x0, bottom.y0, bottom.x1, top.y1))
+    tops = units[0][2]
+    line = canvas.rect("met2", Box(window.x0, tops.y0, window.x1, tops.y1))
+    for net, bottom, top in units:
         canvas.via1(top)
-    return pads, line
+    return units, line
 
 
 def draw(path):
@@ -487,10 +493,12 @@ def draw(path):
         canvas.via1(bar_a)
         canvas.via1(bar_b)
 
-    # loads above the quad, straps down to the IF rows
+    # loads above the quad, one strap a unit down to its IF row
     load_y = pair_a["well"].y1 + 2.5 + 2.3
-    pads, vdd_line = loads(canvas, load_y)
-    for (bottom, top), net in ((pads[1], "IFP_I"), (pads[2], "IFN_I")):
+    units, vdd_line = loads(canvas, load_y)
+    for net, bottom, top in units:
+        if net == "dummy":
+            continue
         row = pair_a["rows"][net]
         stub = Box(bottom.cx - 0.5, bottom.y0, bottom.cx + 0.5, bottom.y1)
         canvas.stack(stub, "met1", "met3")
