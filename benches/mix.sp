@@ -26,6 +26,9 @@ CRF  rf_ac rf 10p
 .control
 save v(if_p) v(if_n) v(rf) v(lo_p) v(lo_n) v(xdut.lop_i) v(xdut.lon_i) v(rf_src) v(rf_ac)
 save @m.xdut.xbias.xm6r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmdc.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xlo.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlo.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlo.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlo.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xlo.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlo.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 tran 1p 50n 0 4p
 
 * capture and settling check: two IF periods after 10 ns
@@ -41,6 +44,18 @@ if i_replica > 0 and i_dac > 0
 else
   echo "error: no replica or DAC current to compare"
 end
+
+* LO pair and tail out of triode, transient minimum
+let vov_lo1 = @m.xdut.xlo.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let vov_lo2 = @m.xdut.xlo.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vov_lo3 = @m.xdut.xlo.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran margin_lo1 min vov_lo1 from=10n to=50n
+meas tran margin_lo2 min vov_lo2 from=10n to=50n
+meas tran margin_lo3 min vov_lo3 from=10n to=50n
+let lo_margin_pair_mv = 1000*min(margin_lo1, margin_lo2)
+let lo_margin_tail_mv = 1000*margin_lo3
+echo "lo_margin_pair_mv = $&lo_margin_pair_mv"
+echo "lo_margin_tail_mv = $&lo_margin_tail_mv"
 
 * supply current at the highest code
 alterparam code = 15
