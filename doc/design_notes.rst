@@ -1098,3 +1098,52 @@ because the quad's overdrive grows with temperature while the swing is held.
 In scratch copies of the ff_lv_hot_hr runs at 1.8 V, a quad gate level
 100 mV under VDD gave back only 0.03 dB of the loss from 27 to 85 C, and
 8.6 % more swing gave back 0.13 dB at 85 C.
+
+15 Fourth version: LO level, LO edge and bench repairs
+======================================================
+
+*LO level at the pins.* The benches drove the LO pins with trapezoids of
+150 mV a side through 50 ohm and 330 fF, and the pins saw 492 mV peak to peak
+differential (fundamental 578 mV) instead of the 600 mV of the
+specification, because the coupling capacitor and the buffer's input
+capacitance divide the EMF. The EMF is now a parameter of
+benches/lo_drive.spice, which every transient bench includes, and the mix
+bench prints the level at the pins (lo_pin_pp_mv, and the fundamental as
+lo_pin_fund_pp_mv). With the LO buffer of this version, 222 mV a side gives
+598 mV peak to peak at tt (``signoff sim signoff/anamix.toml mix --corner
+tt``). On the previous buffer the corrected level raised the gate swing
+from 396.5 to 422 mV and the gain at code 5 from 9.79 to 9.92 dB.
+
+*LO offset.* Each LO pin had its own divider, so the dividers' mismatch set
+the difference of the pins' levels. The corners have no mismatch and read
+no offset, while the ten mismatch samples of the mix bench at tt read -10.8
+to +1.0 mV against the row's 5 mV. Both pins are now biased from VCMR, the
+common-mode replica, through resistors that carry no DC current, so their
+mismatch gives no offset. VCMR has 0.8 pF against the pins' common-mode
+ripple. The row is judged over the ten samples.
+
+*S11 with the LO at rest.* The S11 deck held the quad gates with ideal
+sources through 50 ohm, on nodes between lo_buffer and switching_quad. It now
+terminates the LO pins in the 50 ohm and 330 fF of the LO source at rest, so
+the operating point leaves the quad at its crossing with both gates at their
+own level. At tt, code 5 and 2.45 GHz it reads -15.84 dB, and the mix bench's
+running-LO figure from the pin voltage and the source current
+(s11_running_db) reads -15.84 dB in the same state of the cells. The worst
+figure at tt moved from -14.39 to -14.66 dB (code 15).
+
+*A capture with fewer vectors.* When the mix capture gained two vectors, a
+test that wrote five vectors with their scales (ten columns) passed a reader
+that expected nine vectors, because ten columns also fit nine vectors on a
+shared scale. The reader now refuses a file whose even columns all equal the
+first, which is what a file with a scale before every vector looks like.
+
+*Perimeters.* The kit's MOSFET models set permod = 1, under which the drain
+and source perimeters include the gate edge. Most multi-finger devices gave
+them without it (M5 had pd = 13.92 um at W = 240 um), so the model set their
+sidewall to zero. Every cell now gives the inclusive form, as if_buffer
+already did.
+
+*Load units.* RL1 and RL2 are each two units of w = 2 um drawn A B B A
+between dummies. Two units in parallel read 331.6 ohm at tt, 0.9 % below one
+unit of w = 4 um, because the kit widens each head by 0.16 um, and the gain at
+code 5 fell by 0.06 dB.
