@@ -26,7 +26,7 @@ run with the RF and the LO at about a fifth of their frequencies (LO
 500 MHz, RF 550 MHz, IF unchanged at 50 MHz, the LO trapezoids stretched
 4.8 times, edges and all). Each run is split into the gain terms of the
 drift_split bench. The swing is the LO fundamental at the quad gates (peak,
-differential) and the slope is the mean of |d(LOP_I - LON_I)/dt| at its
+differential) and the slope is the mean magnitude of d(LOP_I - LON_I)/dt at its
 zero crossings over the capture.
 
 The first table gives the figures on the cells before this attempt (commit
