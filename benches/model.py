@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anamix import measure, model  # noqa: E402
 from anamix.bench import Testbench, figures  # noqa: E402
 from anamix.kit import run_ngspice  # noqa: E402
+from anamix.parallel import run_all  # noqa: E402
 from anamix.model import V_HELD  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,6 +39,8 @@ IF_TONES = 20                   # IF response on the if_bandwidth bench's 50 MHz
 IF_TONE = 4e-6                  # differential tail current of each IF response tone, A
 RF_SWEEP = f"lin {IF_TONES} {model.F_LO + model.F_IF} {model.F_LO + IF_TONES * model.F_IF}"
 TAIL_TOLERANCE = 2e-3           # held tail level against the running mean, V
+HELD_DECKS = 4                  # held-state decks of the codes run at once
+HELD_PARTS = ("state", "law_plus", "law_minus", "transfer")
 
 
 # ----------------------------------------------------------------------------
@@ -211,8 +215,13 @@ def tail_response_control(code):
     return lines
 
 
-def held_control(codes, tail_levels):
+def held_control(codes, tail_levels, parts=HELD_PARTS):
     """The held quad with its tails at the running quad's mean level.
+
+    parts picks what follows the operating point at the compared code: the
+    small-signal runs (state), the switching law for each sign of the tail
+    imbalance and the static transfer.
+    Each can go in a deck of its own, which finds the same held state.
 
     With the on gate at VDD + V_HELD/2 the tails sit higher than under the
     real LO, whose gates spend part of each period below their peak; M5 and
@@ -242,6 +251,10 @@ def held_control(codes, tail_levels):
                   "let i0 = i(vsense)/2",
                   f'echo "c{code}_i0 = $&i0"']
 
+        if "state" not in parts:
+            lines += sweeps(code, parts)
+            continue
+
         # the port over the match band and the tail voltage driven from the
         # pin, the tail voltage driven by a differential tail current, whose
         # ratio is the input stage's Norton current into the tails, and the
@@ -266,24 +279,33 @@ def held_control(codes, tail_levels):
 
         if code == COMPARE_CODE:
             lines += tail_response_control(code)
-
-        # switching law: gate sweep with a small tail imbalance of each sign
-        if code == COMPARE_CODE:
-            for sign, label in ((1, "plus"), (-1, "minus")):
-                lines += [f"alter irf dc = {sign * IMBALANCE}",
-                          f"dc vd {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
-                          "let steer = v(ifp_i) - v(ifn_i)",
-                          f"wrdata law_c{code}_{label}.dat steer"]
-            lines += ["alter irf dc = 0"]
-
-        # static transfer for the third-order term, held state
-        if code == COMPARE_CODE:
-            lines += ["alter vd dc = 0.4",
-                      f"dc irf {TRANSFER[0]} {TRANSFER[1]} {TRANSFER[2]}",
-                      "let vif = v(if_p) - v(if_n)", "let vpin = v(rf)",
-                      f"wrdata transfer_c{code}.dat vpin vif",
-                      "alter irf dc = 0"]
+        lines += sweeps(code, parts)
     return "\n".join(lines)
+
+
+def sweeps(code, parts):
+    """The compared code's DC sweeps in the held state, those that parts names."""
+    if code != COMPARE_CODE:
+        return []
+    lines = []
+
+    # switching law: gate sweep with a small tail imbalance of each sign
+    for sign, label in ((1, "plus"), (-1, "minus")):
+        if f"law_{label}" in parts:
+            lines += [f"alter irf dc = {sign * IMBALANCE}",
+                      f"dc vd {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
+                      "let steer = v(ifp_i) - v(ifn_i)",
+                      f"wrdata law_c{code}_{label}.dat steer",
+                      "alter irf dc = 0"]
+
+    # static transfer for the third-order term, held state
+    if "transfer" in parts:
+        lines += ["alter vd dc = 0.4",
+                  f"dc irf {TRANSFER[0]} {TRANSFER[1]} {TRANSFER[2]}",
+                  "let vif = v(if_p) - v(if_n)", "let vpin = v(rf)",
+                  f"wrdata transfer_c{code}.dat vpin vif",
+                  "alter irf dc = 0"]
+    return lines
 
 
 RUNNING_NODES = "v(ifp_i) v(ifn_i) v(if_p) v(if_n) v(lop_i) v(lon_i) v(taila) v(tailb) v(lo_p) v(lo_n)"
@@ -347,18 +369,36 @@ def lo_feedthrough(record):
     return [float(phasor.real), float(phasor.imag), float(abs(measure.tone(t, lo_p - lo_n, model.F_LO, *WINDOW)))]
 
 
+def held_groups(codes, decks=HELD_DECKS):
+    """Codes split into decks that run at once: the compared code first and
+    alone, as its deck also holds the sweeps, then the rest in even groups."""
+    codes = list(codes)
+    rest = [code for code in codes if code != COMPARE_CODE]
+    groups = [[COMPARE_CODE]] if COMPARE_CODE in codes else []
+    count = max(1, min(len(rest), decks - len(groups)))
+    groups += [group for group in (rest[k::count] for k in range(count)) if group]
+    return groups
+
+
 def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedthrough=False):
     """Every block run of the model at one supply and temperature."""
     folder.mkdir(parents=True, exist_ok=True)
     netlist = tail_netlist(netlist, folder)
 
-    # the quad driven by lo_buffer
+    # the quad driven by lo_buffer, and the running quad's IF response
     running = folder / "running"
     running.mkdir(exist_ok=True)
     run_codes = [code for code in RUN_CODES if code in codes]
     (running / "run.sp").write_text(deck(header, netlist, fixture(held=False), running_control(run_codes, feedthrough),
                                          temp, vdd))
-    run_ngspice(running / "run.sp")
+    first = {"running": partial(run_ngspice, running / "run.sp")}
+    if COMPARE_CODE in codes:
+        tones = folder / "tones"
+        tones.mkdir(exist_ok=True)
+        (tones / "run.sp").write_text(deck(header, netlist, fixture(held=False, tones=True),
+                                           tones_control(COMPARE_CODE), temp, vdd))
+        first["tones"] = partial(run_ngspice, tones / "run.sp")
+    run_all(first)
     records = {code: read_columns(running / f"running_c{code}.dat", 11) for code in run_codes}
     tail_run = {}
     grid = np.linspace(*WINDOW, 8001)
@@ -366,28 +406,38 @@ def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedth
         tail_run[code] = float(np.mean(np.interp(grid, t, (taila + tailb) / 2)))
     tail_levels = {code: float(np.interp(code, run_codes, [tail_run[c] for c in run_codes])) for code in codes}
 
-    # the running quad's IF response
-    if COMPARE_CODE in codes:
-        tones = folder / "tones"
-        tones.mkdir(exist_ok=True)
-        (tones / "run.sp").write_text(deck(header, netlist, fixture(held=False, tones=True),
-                                           tones_control(COMPARE_CODE), temp, vdd))
-        run_ngspice(tones / "run.sp")
-
-    # held states at the same tail level
+    # held states at the same tail level, a few codes a deck, the compared
+    # code's deck in held/ and its sweeps in decks of their own
     held = folder / "held"
-    held.mkdir(exist_ok=True)
-    (held / "run.sp").write_text(deck(header, netlist, fixture(held=True), held_control(codes, tail_levels),
-                                      temp, vdd))
-    log = run_ngspice(held / "run.sp")
+    groups = held_groups(codes)
+    places = {}
+    jobs = {}
+    for index, group in enumerate(groups):
+        part = held if index == 0 else folder / f"held_{index}"
+        part.mkdir(exist_ok=True)
+        parts = ("state",) if COMPARE_CODE in group else HELD_PARTS
+        (part / "run.sp").write_text(deck(header, netlist, fixture(held=True),
+                                          held_control(group, tail_levels, parts), temp, vdd))
+        places.update({code: part for code in group})
+        jobs[index] = partial(run_ngspice, part / "run.sp")
+    if COMPARE_CODE in codes:
+        for name in HELD_PARTS[1:]:
+            part = folder / f"held_{name}"
+            part.mkdir(exist_ok=True)
+            (part / "run.sp").write_text(deck(header, netlist, fixture(held=True),
+                                              held_control([COMPARE_CODE], tail_levels, (name,)), temp, vdd))
+            jobs[name] = partial(run_ngspice, part / "run.sp")
+    logs = run_all(jobs, workers=len(jobs))
 
-    names = []
-    for code in codes:
-        names += [f"c{code}_i0", f"c{code}_gate_drop", f"c{code}_held_tail"]
-        names += [f"c{code}_p_rf_{q}" for q in ("htail_re", "htail_im", "rin")]
-        for label in ("rf", "if"):
-            names += [f"c{code}_p_{label}_{q}" for q in ("ztail_re", "ztail_im", "znode_re", "znode_im", "aif")]
-    values = figures(log, names)
+    values = {}
+    for index, group in enumerate(groups):
+        names = []
+        for code in group:
+            names += [f"c{code}_i0", f"c{code}_gate_drop", f"c{code}_held_tail"]
+            names += [f"c{code}_p_rf_{q}" for q in ("htail_re", "htail_im", "rin")]
+            for label in ("rf", "if"):
+                names += [f"c{code}_p_{label}_{q}" for q in ("ztail_re", "ztail_im", "znode_re", "znode_im", "aif")]
+        values.update(figures(logs[index], names))
 
     def value(code, state, label, quantity):
         return values[f"c{code}_{state}_{label}_{quantity}"]
@@ -437,7 +487,7 @@ def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedth
                                        (shifted[1] - extras["lo_if"][1]) / TAIL_DC]
     s11, curves = {}, {}
     for code in codes:
-        freqs, z_re, z_im = read_columns(held / f"port_c{code}.dat", 3)
+        freqs, z_re, z_im = read_columns(places[code] / f"port_c{code}.dat", 3)
         if len(freqs) != PORT_POINTS or abs(freqs[PORT_RF_INDEX] / model.F_RF - 1) > 1e-6:
             raise RuntimeError(f"code {code}: the port sweep does not hold {model.F_RF:.4g} Hz at point {PORT_RF_INDEX}")
         s11[code] = model.s11_max_db(freqs, z_re + 1j * z_im)
@@ -446,12 +496,12 @@ def run_blocks(folder, header, netlist, temp=None, vdd=None, codes=CODES, feedth
     extras["s11_db"] = {"freqs_hz": freqs.tolist(), **curves}
 
     if COMPARE_CODE in codes:
-        vd, plus = read_columns(held / f"law_c{COMPARE_CODE}_plus.dat", 2)
-        _, minus = read_columns(held / f"law_c{COMPARE_CODE}_minus.dat", 2)
+        vd, plus = read_columns(folder / "held_law_plus" / f"law_c{COMPARE_CODE}_plus.dat", 2)
+        _, minus = read_columns(folder / "held_law_minus" / f"law_c{COMPARE_CODE}_minus.dat", 2)
         if COMPARE_CODE in gates:
             extras["commutation_quasi_static"] = model.quasi_static_commutation(
                 vd, model.switching_law(vd, plus, minus), *gates[COMPARE_CODE])
-        v_pin, v_if = read_columns(held / f"transfer_c{COMPARE_CODE}.dat", 3)[1:]
+        v_pin, v_if = read_columns(folder / "held_transfer" / f"transfer_c{COMPARE_CODE}.dat", 3)[1:]
         extras["series"] = model.transfer_fit(v_pin - np.median(v_pin), v_if).tolist()
         extras["if_response"] = if_response(folder, COMPARE_CODE, terms[COMPARE_CODE])
     return terms, extras
@@ -489,7 +539,10 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
-    terms, extras = run_blocks(folder / "blocks", header, netlist)
+    # block runs and the whole circuit at once
+    results = run_all({"blocks": partial(run_blocks, folder / "blocks", header, netlist),
+                       "whole": partial(whole_circuit_gain_db, Testbench(folder, netlist=netlist))}, workers=2)
+    terms, extras = results["blocks"]
     for code in CODES:
         term = terms[code]
         print(f"code{code}_i0_ma = {1000 * term.i0:.4f}")
@@ -520,7 +573,7 @@ def main():
     for level in (-45, -40, -35, -30, -25, -20):
         print(f"iip3_at_{-level}dbm_dbm = {model.iip3_two_tone_dbm(series, level):.3f}")
 
-    measured = whole_circuit_gain_db(Testbench(folder, netlist=netlist))
+    measured = results["whole"]
     predicted = model.gain_db(term)
     print(f"transistor_gain_db = {measured:.4f}")
     print(f"gain_db = {predicted:.4f}")
