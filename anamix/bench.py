@@ -1,6 +1,7 @@
 # ============================================================================
 # bench.py: whole-circuit decks for the command benches
 # ============================================================================
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -15,7 +16,13 @@ TOP = ROOT / "cells" / "anamix.spice"
 
 F_LO = 2.40e9
 SETTLE = 10e-9
-I0_MEAN = 10e-9                # averaging window of the supply runs of I0, s
+CAPTURE = (SETTLE, SETTLE + 20e-9)
+
+# The LO start kicks VB through M5, and I0 is back within 0.1 % of its
+# running value after 7 ns at tt but 19 ns at ff_cold. I0 and the VB
+# regulation are therefore averaged from 20 ns, over 24 LO periods that end
+# with the capture.
+I0_WINDOW = (20e-9, 30e-9)
 
 
 def dbm_to_emf(power_dbm, r_source=50.0):
@@ -96,7 +103,7 @@ class Testbench:
         self.runs += 1
         return folder, run_ngspice(path)
 
-    def i0_ma(self, name, code, vdd=None, window=(SETTLE, SETTLE + I0_MEAN)):
+    def i0_ma(self, name, code, vdd=None, window=I0_WINDOW):
         """Mean M5 current in mA under the running LO, from a short transient."""
         m5 = core_probes(self.netlist.read_text())["m5"]
         sign = "-" if m5.reversed else ""
@@ -121,16 +128,26 @@ class Testbench:
         folder, _ = self.run(self.deck(control, params, tones, temp, vdd), name)
         return measure.read_wrdata(folder / "capture.dat", ["if_p", "if_n", "rf"])
 
-    def mix(self, name, code, temp=None, vdd=None, headroom=False):
-        """The mix deck's own runs at one code; returns its folder and log.
+    def i0_at_supplies(self, code, supplies, corner_i0):
+        """I0 in mA at each supply, the corner run's own where the corner sits at one."""
+        corner_vdd = header_value(r"^\.param vdd=(\S+)$", self.header)
+        return {vdd: corner_i0 if math.isclose(vdd, corner_vdd, abs_tol=1e-6)
+                else self.i0_ma(f"supply_{vdd}", code, vdd=vdd)
+                for vdd in supplies}
 
-        With headroom, the first transient also measures the margins of the
-        core's devices and the branch error, found in this run's netlist.
-        """
-        control = self.control
-        if headroom:
-            control = with_headroom(control, core_probes(self.netlist.read_text()))
-        return self.run(self.deck(control, {"code": code}, temp=temp, vdd=vdd), name)
+    def mix(self, name, code, temp=None, vdd=None):
+        """The mix deck's own runs at one code; returns its folder and log."""
+        return self.run(self.deck(self.control, {"code": code}, temp=temp, vdd=vdd), name)
+
+    def corner(self, name, code):
+        """Gain, margins, VB regulation, branch error and I0 at one code, from one capture."""
+        control = corner_control(self.control, core_probes(self.netlist.read_text()))
+        folder, log = self.run(self.deck(control, {"code": code}), name)
+        values = figures(log, CORNER_FIGURES)
+        t, v = measure.read_wrdata(folder / "mix_tran.dat", MIX_VECTORS)
+        values["gain_db"] = measure.conversion_gain_db(t, v["if_p"], v["if_n"], v["rf"],
+                                                       F_RF, F_RF - F_LO, *CAPTURE)
+        return values
 
 
 # ----------------------------------------------------------------------------
@@ -229,23 +246,34 @@ def core_probes(netlist_text, cell="mixer_core", devices=None):
     return probes
 
 
-def with_headroom(control, probes, window=("10n", "50n")):
-    """The mix control with margins and branch currents after its first capture."""
+def with_headroom(control, probes, window=(10e-9, 50e-9), i0_window=None):
+    """The mix control with margins, branch error and I0 after its first capture.
+
+    Margins are minima and branch currents means over window, I0 the mean
+    over i0_window, by default the same.
+    """
     start, stop = window
+    i0_start, i0_stop = i0_window or window
     saves = " ".join(probe(q) for probe in probes.values() for q in ("id", "vds", "vdsat"))
     lines = []
     for role, probe in probes.items():
         sign = "-" if probe.reversed else ""
         lines.append(f"let vov_{role} = {sign}{probe('vds')} - {probe('vdsat')}")
-        lines.append(f"meas tran margin_{role} min vov_{role} from={start} to={stop}")
+        lines.append(f"meas tran margin_{role} min vov_{role} from={start:g} to={stop:g}")
+
+    # I5 and I7 carry the RF tone with opposite signs, so the branch error
+    # needs whole RF periods as well as LO periods. Over 24 LO periods, which
+    # hold 24.5 RF periods, it read 0.3 % high at tt.
     for role in ("m5", "m7"):
         probe = probes[role]
         sign = "-" if probe.reversed else ""
-        lines.append(f"meas tran id_{role} avg {probe('id')} from={start} to={stop}")
+        lines.append(f"meas tran id_{role} avg {probe('id')} from={start:g} to={stop:g}")
         lines.append(f"let i_{role} = {sign}{probe.fingers}*id_{role}")
+    m5 = probes["m5"]
     lines += [
+        f"meas tran i0_m5 avg {m5('id')} from={i0_start:g} to={i0_stop:g}",
+        f"let i0_ma = 1000*{'-' if m5.reversed else ''}{m5.fingers}*i0_m5",
         "let branch_error_pct = 100*(i_m7 - i_m5)/i_m5",
-        "let i0_ma = 1000*i_m5",
         "let margin_m5_mv = 1000*margin_m5",
         "let margin_m8_mv = 1000*margin_m8",
         "let margin_quad_mv = 1000*margin_m1",
@@ -258,6 +286,24 @@ def with_headroom(control, probes, window=("10n", "50n")):
 
     control = _after_first(r"^save .*$", f"save {saves}", control)
     return _after_first(r"^wrdata mix_tran\.dat .*$", "\n".join(lines), control)
+
+
+def corner_control(control, probes, capture=CAPTURE, i0_window=I0_WINDOW):
+    """The mix control's first transient alone, ending with the capture.
+
+    Margins, the LO pair's among them, and the branch error come from the
+    capture, I0 and the VB regulation from the window of the supply runs.
+    """
+    parts = re.split(r"^alterparam .*$", control, flags=re.M)
+    if len(parts) != 2:
+        raise RuntimeError(f"expected one alterparam in the mix control, found {len(parts) - 1}")
+    first = _replace_once(r"^tran 1p \S+ ", f"tran 1p {capture[1]:g} ", parts[0])
+    first = re.sub(r"from=\S+ to=\S+", f"from={capture[0]:g} to={capture[1]:g}", first)
+    first, count = re.subn(r"^(meas tran i_(?:replica|dac) avg \S+) from=\S+ to=\S+$",
+                           rf"\1 from={i0_window[0]:g} to={i0_window[1]:g}", first, flags=re.M)
+    if count != 2:
+        raise RuntimeError(f"expected the two means of VB regulation, found {count}")
+    return with_headroom(first + ".endc\n.end", probes, capture, i0_window)
 
 
 def _after_first(pattern, addition, text):
@@ -274,7 +320,8 @@ def _after_first(pattern, addition, text):
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 TRIM_TONE = (2.45e9, -30.0)
-CAPTURE = (SETTLE, SETTLE + 20e-9)
+CORNER_FIGURES = ["margin_m5_mv", "margin_m8_mv", "margin_quad_mv", "vb_regulation_error_pct",
+                  "branch_error_pct", "i0_ma"]
 
 
 def trim_at_test(testbench):
@@ -331,14 +378,14 @@ def print_trim(trim, port_gain):
 F_RF = 2.45e9
 R_SOURCE = 50.0
 MIX_PERIODS = ((10e-9, 30e-9), (30e-9, 50e-9))
+MIX_VECTORS = ["if_p", "if_n", "rf", "lo_p", "lo_n", "lop_i", "lon_i", "rf_src", "rf_ac"]
 
 
 def mix_figures(folder):
     """Gain, settling, LO isolation and offset, LO levels and running S11 from the mix capture."""
     import numpy as np
 
-    names = ["if_p", "if_n", "rf", "lo_p", "lo_n", "lop_i", "lon_i", "rf_src", "rf_ac"]
-    t, v = measure.read_wrdata(Path(folder) / "mix_tran.dat", names)
+    t, v = measure.read_wrdata(Path(folder) / "mix_tran.dat", MIX_VECTORS)
     f_if = F_RF - F_LO
     gains = [measure.conversion_gain_db(t, v["if_p"], v["if_n"], v["rf"], F_RF, f_if, *window)
              for window in MIX_PERIODS]

@@ -9,14 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anamix import measure  # noqa: E402
 from anamix.bench import F_LO, Testbench, print_trim, trim_at_test  # noqa: E402
 
-# The IF offset settles for some 40 ns after the tones start, and its leak
-# into the IM3 bins is comparable to the products before that. With the
-# held-swing LO buffer and the regulated VB, the IM3 bins at tt and ff_cold
-# still moved 8 to 12 % between 50-90 and 90-130 ns, so the capture starts at
-# 130 ns. It holds two 25 MHz periods, whose halves give the extractor its
-# settling floor.
+# The IF offset and the VB loop settle after the tones and the LO start, and
+# their leak into the IM3 bins is comparable to the products before that.
+# From 50 ns the bins move between successive 40 ns windows by at most 0.15 %
+# at tt and 0.02 % at ff_cold, and from 40 ns by 2 %. The capture holds two
+# 25 MHz periods, whose halves give the extractor its settling floor. Even in
+# a settled run the bins read up to 15 % apart for starts 10 ns apart within
+# the 40 ns beat, so the start keeps the beat phase of a start at 130 ns.
 TONES = [(2.45e9, -30.0), (2.475e9, -30.0)]
-WINDOW = (130e-9, 210e-9)
+WINDOW = (50e-9, 130e-9)
 
 
 def main():

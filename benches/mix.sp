@@ -58,11 +58,13 @@ echo "lo_margin_pair_mv = $&lo_margin_pair_mv"
 echo "lo_margin_tail_mv = $&lo_margin_tail_mv"
 
 * supply current at the highest code
+* The mean holds eight whole LO periods from 8.33 ns, where the supply
+* current has settled within 0.1 % of its running value after the LO start.
 alterparam code = 15
 reset
 save i(vdd)
 tran 1p 12n 0 4p
-meas tran idd avg i(vdd) from=4n to=12n
+meas tran idd avg i(vdd) from=8.333333n to=11.666667n
 let idd_ma = -1000*idd
 echo "idd_ma = $&idd_ma"
 .endc

@@ -170,15 +170,27 @@ XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6 
 * saturation with its drain at PS.
 XMLS   VDD   PS    PG    PG   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=13.16  ps=20.32   $ body on source, so PS - PG does not follow VDD
 XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=41.28  ps=41.86   $ 100 uA
-XCPS   PS    VSS   sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* XRPS puts a zero under the pole at PS, which damps the follower loop
+* through PS and PG. Without it that loop rang near 50 MHz when the LO
+* started, and its peak left the VB loop 3.9 dB of gain margin at tt, code 15
+* (17.4 dB with it).
+XCPS   PS    PSZ   sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XRPS   PSZ   VSS   sky130_fd_pr__res_generic_po w=1 l=41.5   $ about 2 kohm, no DC current
 
 * The pass device may run in triode at 1.62 V and -20 C; it stays near weak
-* inversion there, so its gm holds up. XCX sets the dominant pole at X and is
-* tied to VDD, so that X follows supply steps.
+* inversion there, so its gm holds up. It feeds the quarter stack at VB at
+* the density that 400 um gave the eighth stack, and keeps 46 mV above Vdsat
+* at code 15 at ss, 1.62 V, -20 C with low resistors.
+* XCX sets the dominant pole at X and is tied to VDD, so that X follows
+* supply steps. The loop crosses unity at 7 to 17 MHz with 64 to 75 degrees
+* of phase margin at the corners and crossings. The LO start kicks VB through
+* M5, and I0 is back within 0.1 % after 7 ns at tt and 19 ns at ff_cold (14
+* and 37 ns with a 70 um XCX, a 400 um XMPB and an eighth stack).
 * XRG is where the vb_loop testbench opens the loop for its two injections.
 XRG    X     XG    sky130_fd_pr__res_generic_po w=1 l=2
-XMPB   VB    XG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=40 ad=58    as=60.9  pd=411.6  ps=432.18
-XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XMPB   VB    XG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=800 nf=80 ad=116   as=118.9 pd=823.2  ps=843.78
+XCX    X     VDD   sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ about 1.9 pF
 
 * ----------------------------------------------------------------------------
 * VB replica
@@ -200,12 +212,15 @@ XR2R0 RFR R2R1 sky130_fd_pr__res_generic_po w=12 l=7.2
 XR2R1 R2R1 G6R sky130_fd_pr__res_generic_po w=12 l=7.2
 XM6R   G6R   G6R   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=120 nf=24 ad=17.4 as=18.125 pd=126.96 ps=132.25
 
-* Load of the pass device, not sensed: a 1/8 stack from VB with no quad copy
-* and the sixteen R1 copies in one resistor. It keeps the pole at VB, which
-* lost its DC path when XMQR left it.
-XM5B   VB    VB    S5B   S5B  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=31.74  ps=42.32
-XRB    S5B   G6B   sky130_fd_pr__res_generic_po w=4 l=38.4
-XM6B   G6B   G6B   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6  ad=4.35  as=5.8   pd=31.74  ps=42.32
+* Load of the pass device, not sensed: a 1/4 stack from VB with no quad copy
+* and the eight R1 copies in one resistor. It keeps the pole at VB, which
+* lost its DC path when XMQR left it. A quarter rather than an eighth halves
+* the time in which VB sheds the kick of the LO start (2.6 against 5.9 ns at
+* tt) and moves its pole out of the loop's crossing, for 0.16 mA more supply
+* current at code 15.
+XM5B   VB    VB    S5B   S5B  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=60 nf=12 ad=8.7   as=10.15 pd=63.48  ps=74.06
+XRB    S5B   G6B   sky130_fd_pr__res_generic_po w=8 l=38.4
+XM6B   G6B   G6B   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=60 nf=12 ad=8.7   as=10.15 pd=63.48  ps=74.06
 
 * ----------------------------------------------------------------------------
 * VC replica

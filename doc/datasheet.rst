@@ -65,9 +65,10 @@ Condition           Value
 =================== ===========================================================
 RF source           50 ohm through 10 pF to the RF pin (100 pF in the S11 bench)
 RF tones            2.45 GHz; 2.45 and 2.475 GHz at -30 dBm each for IIP3
-LO source           two trapezoids of +-150 mV (600 mV peak-to-peak
-                    differential) at 2.40 GHz with 50 ps edges, each through
-                    50 ohm and 330 fF
+LO source           two trapezoids of +-222 mV EMF at 2.40 GHz with 50 ps
+                    edges, each through 50 ohm and 330 fF, for 600 mV
+                    peak-to-peak differential at the LO pins (598 mV at tt,
+                    594 to 600 mV over the corners and crossings run)
 IF load             1 pF in parallel with 10 kohm on each output
 IREF                50 uA from VDD
 Trim pins           VDD or 0 V through 1 kohm
@@ -84,10 +85,14 @@ Netlists            mixer_core extracted (capacitance only); lo_buffer,
 =================== ===========================================================
 
 The gain is read from one IF period (10 to 30 ns) after the LO buffer
-settles, and the two-tone products from 130 to 210 ns, after the bias and LO
-loops settle. The .ac and .noise runs hold the quad gates through 50 ohm at
-VDD plus and minus 0.2 V, since the AC-coupled gates carry no DC level from
-the LO pins.
+settles, and the two-tone products from TWO_TONE_WINDOW, after the bias and LO
+loops settle. The mix bench prints the LO level at the pins as
+lo_pin_pp_mv. The S11 bench terminates the LO pins in the LO source at rest,
+so the AC-coupled quad gates sit at their crossing, and the mix bench gives
+the running-LO S11 at 2.45 GHz as a cross-check (-15.84 dB against
+-15.84 dB at tt, code 5). The .noise runs hold the quad in its states by DC
+currents into the LO pins and the quad gates, since the gates carry no DC
+level from the pins.
 
 5 Electrical characteristics
 ----------------------------

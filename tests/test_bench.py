@@ -160,6 +160,8 @@ def test_headroom_follows_the_first_capture():
     assert "let vov_m7 = -@m.xdut.xcore.x4.msky130_fd_pr__nfet_01v8[vds]" \
            " - @m.xdut.xcore.x4.msky130_fd_pr__nfet_01v8[vdsat]" in control
     assert "let i_m7 = -2*id_m7" in control and "let i_m5 = 2*id_m5" in control
+    assert "let i0_ma = 1000*2*i0_m5" in control
+    assert "meas tran i0_m5 avg @m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8[id] from=1e-08 to=5e-08" in control
 
 
 def test_headroom_needs_a_capture():
@@ -251,3 +253,126 @@ def test_header_value_reads_the_first_group():
 def test_header_without_the_line_fails():
     with pytest.raises(RuntimeError, match="no line"):
         bench.header_value(r"^\.temp (\S+)$", ".param vdd=1.8\n")
+
+
+# ----------------------------------------------------------------------------
+# corner run and supply runs of the trim bench
+# ----------------------------------------------------------------------------
+
+CORNER_LOG = """margin_m5_mv = 210.5
+margin_m8_mv = 180.25
+margin_quad_mv = 95.125
+vb_regulation_error_pct = -0.175
+branch_error_pct = 0.5
+i0_ma = 0.8399
+"""
+
+
+@pytest.fixture
+def corner_testbench(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "extracted_core.spice").read_text())
+    return bench.Testbench(tmp_path / "runs", header, netlist)
+
+
+def fake_corner_run(testbench, monkeypatch, log=CORNER_LOG):
+    decks = []
+
+    def run(deck_text, name):
+        folder = testbench.folder / name
+        folder.mkdir(parents=True)
+        write_mix_capture(folder, 0.4142)
+        decks.append(deck_text)
+        return folder, log
+
+    monkeypatch.setattr(testbench, "run", run)
+    return decks
+
+
+def test_corner_run_known_answer(corner_testbench, monkeypatch):
+    # 40 mV of differential IF over 10 mV at the pin is 12.04 dB, a factor 2 off would read 6 dB apart
+    decks = fake_corner_run(corner_testbench, monkeypatch)
+    values = corner_testbench.corner("corner", 4)
+    assert values["gain_db"] == pytest.approx(20 * math.log10(0.04 / 0.01), abs=0.01)
+    assert values["margin_quad_mv"] == 95.125 and values["i0_ma"] == 0.8399
+    assert ".param code = 4" in decks[0] and "alterparam" not in decks[0]
+
+
+def test_corner_run_without_a_figure_fails(corner_testbench, monkeypatch):
+    fake_corner_run(corner_testbench, monkeypatch, log=CORNER_LOG.replace("i0_ma = 0.8399\n", ""))
+    with pytest.raises(RuntimeError, match="i0_ma"):
+        corner_testbench.corner("corner", 4)
+
+
+def test_corner_control_ends_with_the_capture(testbench):
+    probes = bench.core_probes((CASES / "extracted_core.spice").read_text())
+    control = bench.corner_control(testbench.control, probes).splitlines()
+    assert "tran 1p 3e-08 0 4p" in control
+    assert not any(line.startswith(("alterparam", "tran 1p 12n")) or "idd" in line for line in control)
+    assert control[-2:] == [".endc", ".end"]
+
+    # margins and branch currents over the capture, I0 and regulation over the settled window
+    capture = [line.split()[2] for line in control if line.endswith("from=1e-08 to=3e-08")]
+    settled = [line.split()[2] for line in control if line.endswith("from=2e-08 to=3e-08")]
+    assert capture == ["margin_m5", "margin_m7", "margin_m8", "margin_m1", "margin_m4", "id_m5", "id_m7",
+                       "margin_lo1", "margin_lo2", "margin_lo3"]
+    assert settled == ["i0_m5", "i_replica", "i_dac"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda control: control.replace("alterparam code = 15", "* no second run"),
+    lambda control: control.replace("from=10n to=50n", "", 1),
+])
+def test_corner_control_refuses_another_mix_control(testbench, change):
+    probes = bench.core_probes(SCHEMATIC)
+    with pytest.raises(RuntimeError):
+        bench.corner_control(change(testbench.control), probes)
+
+
+@pytest.mark.parametrize("corner_vdd, runs", [(1.62, [1.98]), (1.8, [1.62, 1.98]), (1.98, [1.62])])
+def test_supply_runs_reuse_the_corner(tmp_path, monkeypatch, corner_vdd, runs):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace("vdd=1.62", f"vdd={corner_vdd}"))
+    testbench = bench.Testbench(tmp_path, header, tmp_path / "cells.spice")
+    calls = []
+
+    def i0_ma(name, code, vdd=None):
+        calls.append((name, code, vdd))
+        return 1.0 + vdd / 100
+
+    monkeypatch.setattr(testbench, "i0_ma", i0_ma)
+    i0 = testbench.i0_at_supplies(7, (1.62, 1.98), 0.5)
+    assert [vdd for _, _, vdd in calls] == runs
+    assert all(code == 7 for _, code, _ in calls)
+    assert i0 == {vdd: 0.5 if vdd == corner_vdd else 1.0 + vdd / 100 for vdd in (1.62, 1.98)}
+
+
+def test_supply_runs_need_the_corner_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    testbench = bench.Testbench(tmp_path, header, tmp_path / "cells.spice")
+    with pytest.raises(RuntimeError, match="no line"):
+        testbench.i0_at_supplies(5, (1.62, 1.98), 0.8)
+
+
+def lo_periods(start, stop):
+    return (stop - start) * bench.F_LO
+
+
+def test_means_hold_whole_lo_periods():
+    assert lo_periods(*bench.I0_WINDOW) == pytest.approx(24, abs=1e-6)
+    assert lo_periods(*bench.CAPTURE) == pytest.approx(48, abs=1e-6)
+    assert bench.CAPTURE[0] < bench.I0_WINDOW[0] < bench.I0_WINDOW[1] <= bench.CAPTURE[1]
+
+
+def test_supply_current_window_of_the_mix_bench():
+    import re
+
+    deck = (bench.ROOT / "benches" / "mix.sp").read_text()
+    stop = re.findall(r"^tran 1p (\S+)n 0 4p$", deck, flags=re.M)[-1]
+    start, end = re.search(r"^meas tran idd avg i\(vdd\) from=(\S+)n to=(\S+)n$", deck, flags=re.M).groups()
+    assert lo_periods(float(start) * 1e-9, float(end) * 1e-9) == pytest.approx(8, abs=1e-5)
+    assert float(start) * 1e-9 * bench.F_LO == pytest.approx(20, abs=1e-5)
+    assert float(end) <= float(stop)
