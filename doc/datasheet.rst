@@ -85,7 +85,7 @@ Netlists            mixer_core extracted (capacitance only); lo_buffer,
 =================== ===========================================================
 
 The gain is read from one IF period (10 to 30 ns) after the LO buffer
-settles, and the two-tone products from TWO_TONE_WINDOW, after the bias and LO
+settles, and the two-tone products from 50 to 130 ns, after the bias and LO
 loops settle. The mix bench prints the LO level at the pins as
 lo_pin_pp_mv. The S11 bench terminates the LO pins in the LO source at rest,
 so the AC-coupled quad gates sit at their crossing, and the mix bench gives

@@ -1147,3 +1147,20 @@ already did.
 between dummies. Two units in parallel read 331.6 ohm at tt, 0.9 % below one
 unit of w = 4 um, because the kit widens each head by 0.16 um, and the gain at
 code 5 fell by 0.06 dB.
+
+*Settling after the LO start.* When the LO starts, the quad tails rise about
+94 mV and kick VB through the gate capacitance of M5. I0 came back within
+0.1 % of its running value only after 14 ns at tt and 37 ns at ff_cold, while
+the benches averaged I0 from 10 ns and the supply current from 4 ns, and the
+iip3 bench waited until 130 ns. The VB loop is now faster: XCX is 30/30 um
+(about 1.9 pF) instead of 70/70 um, the pass device XMPB is 800 um wide and
+feeds a quarter stack instead of an eighth, and I0 is back within 0.1 %
+after 7 ns at tt and 19 ns at ff_cold. The loop crosses unity at 7 to 17 MHz
+with 64 to 75 degrees of phase margin at the corners and crossings. The
+faster loop showed a second one: the follower XMLS closes a loop through PS
+and PG that rang near 50 MHz after the LO start and left the VB loop 3.9 dB
+of gain margin at tt, code 15. XRPS puts a zero under the pole at PS and
+gives 17.4 dB. I0 is now averaged from 20 to 30 ns and the supply current
+over eight whole LO periods from 8.33 ns, and the iip3 capture runs from 50
+to 130 ns, where the IM3 bins move by at most 0.15 % between successive 40 ns
+windows.
