@@ -131,22 +131,44 @@ def lo_capture(testbench):
 # held states
 # ----------------------------------------------------------------------------
 
-def hold_control(states, extremes):
-    lines = [".control", "set filetype=ascii", "", "* hold resistances from two operating points", "op"]
+def probe_control():
+    """Operating points at rest and with PROBE_UA into each held node in turn."""
+    lines = [".control", "op"]
     for node, (_, probe) in HOLD_NODES.items():
-        lines += [f"let hold = {probe}", f'set {node}_rest = "$&hold"']
+        lines += [f"let hold = {probe}", f'echo "rest_{node} = $&hold"']
     for source, _ in HOLD_NODES.values():
-        lines.append(f"alter {source} dc = {PROBE_UA}e-6")
-    lines.append("op")
-    for node, (_, probe) in HOLD_NODES.items():
-        lines += [f"let hold = ({probe} - ${node}_rest)/{PROBE_UA}e-6", f'set {node}_r = "$&hold"']
-    lines.append("destroy all")
+        lines += [f"alter {source} dc = {PROBE_UA}e-6", "op"]
+        for node, (_, probe) in HOLD_NODES.items():
+            lines += [f"let hold = {probe}", f'echo "{source}_{node} = $&hold"']
+        lines.append(f"alter {source} dc = 0")
+    return "\n".join(lines + [".endc", ".end", ""])
 
+
+def hold_currents(log, states):
+    """DC currents into the held nodes that put each state's means on them.
+
+    Both LO pins are biased from one replica node, so a current into one pin
+    moves the other, and the currents solve the whole resistance matrix.
+    """
+    nodes = list(HOLD_NODES)
+    sources = [source for source, _ in HOLD_NODES.values()]
+    names = [f"rest_{node}" for node in nodes] + [f"{source}_{node}" for source in sources for node in nodes]
+    found = figures(log, names)
+    rest = np.array([found[f"rest_{node}"] for node in nodes])
+    matrix = np.array([[found[f"{source}_{node}"] - found[f"rest_{node}"] for source in sources]
+                       for node in nodes]) / (PROBE_UA * 1e-6)
+    if not np.all(np.isfinite(matrix)) or abs(np.linalg.det(matrix)) <= 0:
+        raise RuntimeError("the held nodes' resistance matrix is singular")
+    return [dict(zip(sources, np.linalg.solve(matrix, np.array([state.means[node] for node in nodes]) - rest)))
+            for state in states]
+
+
+def hold_control(states, extremes, currents):
+    lines = [".control", "set filetype=ascii"]
     for index, state in enumerate(states):
         lines += ["", f"* state {index}, gates {state.level:+.2f} V"]
-        for node, (source, _) in HOLD_NODES.items():
-            lines += [f"let hold = ({state.means[node]:.6f} - ${node}_rest)/${node}_r",
-                      f"alter {source} dc = $&hold"]
+        for source, current in currents[index].items():
+            lines.append(f"alter {source} dc = {current:.6e}")
         lines.append("op")
         for node, (_, probe) in HOLD_NODES.items():
             lines += [f"let hold = {probe}", f'echo "held{index}_{node} = $&hold"']
@@ -213,7 +235,9 @@ def main():
     # held states: IF noise everywhere, tail noise at the LO bands at the extremes
     for stale in (testbench.folder / "held").glob("*.raw"):
         stale.unlink()
-    folder, log = testbench.run(own_deck(testbench, HOLD_FIXTURE, hold_control(states, extremes)), "held")
+    _, probe_log = testbench.run(own_deck(testbench, HOLD_FIXTURE, probe_control()), "hold_probe")
+    currents = hold_currents(probe_log, states)
+    folder, log = testbench.run(own_deck(testbench, HOLD_FIXTURE, hold_control(states, extremes, currents)), "held")
     names = [f"held{index}_{node}" for index in range(len(states)) for node in HELD]
     names += [f"if_per_tail{index}" for index in range(len(states))]
     names += [f"tail_per_emf{index}" for index in extremes]

@@ -245,3 +245,56 @@ def test_blocks_outside_the_core():
         noise.group_of("m.xdut.xcore.x99.msky130_fd_pr__nfet_01v8", core)
     with pytest.raises(ValueError):
         noise.group_of("m.xdut.xnew.xm1.msky130_fd_pr__nfet_01v8", core)
+
+
+# ----------------------------------------------------------------------------
+# hold currents of the noise bench
+# ----------------------------------------------------------------------------
+
+def noise_bench():
+    import importlib.util
+    import sys
+
+    root = Path(__file__).resolve().parent.parent
+    sys.path.insert(0, str(root))
+    spec = importlib.util.spec_from_file_location("noise_bench", root / "benches" / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def probe_log(bench, matrix, rest):
+    lines = [f"rest_{node} = {value}" for node, value in zip(bench.HOLD_NODES, rest)]
+    for column, (source, _) in enumerate(bench.HOLD_NODES.values()):
+        moved = np.asarray(rest) + np.asarray(matrix)[:, column] * bench.PROBE_UA * 1e-6
+        lines += [f"{source}_{node} = {value}" for node, value in zip(bench.HOLD_NODES, moved)]
+    return "\n".join(lines) + "\n"
+
+
+def test_hold_currents_solve_the_coupled_pins():
+    # pins 5 kohm each to a shared 10 kohm node, gates 2.5 kohm each to VDD
+    from types import SimpleNamespace
+
+    bench = noise_bench()
+    matrix = [[15e3, 10e3, 0, 0], [10e3, 15e3, 0, 0], [0, 0, 2.5e3, 0], [0, 0, 0, 2.5e3]]
+    rest = [1.2, 1.2, 1.8, 1.8]
+    state = SimpleNamespace(means={"lo_p": 1.35, "lo_n": 1.05, "lop_i": 2.0, "lon_i": 1.6})
+    currents = bench.hold_currents(probe_log(bench, matrix, rest), [state])[0]
+
+    # a differential 150 mV a pin needs 30 uA in and out, the gates 80 uA
+    assert currents["ihlp"] == pytest.approx(30e-6, rel=1e-6)
+    assert currents["ihln"] == pytest.approx(-30e-6, rel=1e-6)
+    assert currents["ihgp"] == pytest.approx(80e-6, rel=1e-6)
+    assert currents["ihgn"] == pytest.approx(-80e-6, rel=1e-6)
+
+
+def test_hold_currents_refuse_a_singular_or_missing_probe():
+    from types import SimpleNamespace
+
+    bench = noise_bench()
+    state = SimpleNamespace(means={"lo_p": 1.35, "lo_n": 1.05, "lop_i": 2.0, "lon_i": 1.6})
+    singular = [[10e3, 10e3, 0, 0], [10e3, 10e3, 0, 0], [0, 0, 2.5e3, 0], [0, 0, 0, 2.5e3]]
+    with pytest.raises((RuntimeError, np.linalg.LinAlgError)):
+        bench.hold_currents(probe_log(bench, singular, [1.2, 1.2, 1.8, 1.8]), [state])
+    with pytest.raises(RuntimeError, match="printed no"):
+        bench.hold_currents("rest_lo_p = 1.2\n", [state])
