@@ -102,7 +102,7 @@ ss 1.62 V 85 C and -20 C with high resistors; ff 1.98 V -20 C with low
 resistors), with the core extracted (capacitance only) and lo_buffer,
 if_buffer and trim_bias as schematics. Every figure comes from the
 `signoff run signoff/anamix.toml` of one CI run (`bash .ci/run` on a clean
-clone of commit 31d1629), the model's agreement from the model bench and the
+clone of commit 75a4790), the model's agreement from the model bench and the
 noise figure from the noise bench of that run. The gain, offset and spread
 after trim at each process corner and over the mismatch samples are given in
 section 6, and the drift after trim in section 6.1.
@@ -110,20 +110,20 @@ section 6, and the drift after trim in section 6.1.
 ======================== =========== =================== ============= ==============
 Row                      Limit       Worst (corner)      Typical (tt)  Status
 ======================== =========== =================== ============= ==============
-Conversion gain          >= 8 dB     8.45 dB (ss_hot)    9.57 dB       met
-Trimmed gain window      9.5 +- 1 dB 8.45 to 10.66 dB    9.03 to 9.83  missed
-S11, 0.4 to 2.5 GHz      <= -9 dB    -11.91 dB (ff_cold) -14.39 dB     met
-IIP3, -30 dBm per tone   >= -10 dBm  -3.58 dBm (ss_cold) -2.37 dBm     met
-IF 3 dB bandwidth        >= 200 MHz  704 MHz (ss_hot)    859 MHz       met
-Low-voltage yield        >= 7 dB     8.34 dB (sample 7)  (ss_hot only) met
-Supply current, code 15  <= 13 mA    7.49 mA             7.49 mA       met
-Gain at code 5           >= 8 dB     9.79 dB             9.79 dB       met
-Gain at code 5, corners  >= 6 dB     8.93 dB (ss_hot)    9.79 dB       met
-VB loop phase margin     >= 45 deg   74.0 deg (ff_cold)  74.3 deg      met
+Conversion gain          >= 8 dB     8.75 dB (ss_hot)    9.62 dB       met
+Trimmed gain window      9.5 +- 1 dB 8.75 to 10.60 dB    9.21 to 9.80  missed
+S11, 0.4 to 2.5 GHz      <= -9 dB    -12.18 dB (ff_cold) -14.66 dB     met
+IIP3, -30 dBm per tone   >= -10 dBm  -2.73 dBm (ss_cold) -1.79 dBm     met
+IF 3 dB bandwidth        >= 200 MHz  711 MHz (ss_hot)    866 MHz       met
+Low-voltage yield        >= 7 dB     8.44 dB (sample 6)  (ss_hot only) met
+Supply current, code 15  <= 13 mA    8.83 mA             8.83 mA       met
+Gain at code 5           >= 8 dB     10.12 dB            10.12 dB      met
+Gain at code 5, corners  >= 6 dB     9.28 dB (ss_hot)    10.12 dB      met
+VB loop phase margin     >= 45 deg   65.9 deg (tt)       65.9 deg      met
 Bias start-up            +- 2 %      0.00 %              0.00 %        met
-Model against circuit    <= 0.5 dB   0.17 dB (ss_cold)   0.10 dB       met
-DSB noise figure (est.)  <= 14 dB    14.59 dB (ss_hot)   13.78 dB      stretch, missed
-LO-IF isolation, samples >= 40 dB    36.62 dB (sample 9) 46.18 dB      stretch, missed
+Model against circuit    <= 0.5 dB   0.11 dB (ss_cold)   0.07 dB       met
+DSB noise figure (est.)  <= 14 dB    NOISE_DS_WORST      NOISE_DS_TT   NOISE_DS_STATUS
+LO-IF isolation, samples >= 40 dB    37.43 dB (sample 2) 49.44 dB      stretch, missed
 ======================== =========== =================== ============= ==============
 
 The gain rows read the differential IF amplitude over the RF pin amplitude.
@@ -141,7 +141,7 @@ the bands around three times the LO, because the running quad chops the bias
 network's low-frequency noise away from the IF. The noise of the quad, the
 loads, the followers and the LO buffer is taken at 50 MHz from held quad
 states, including states within the LO transition, each weighted by the time
-the LO spends there. At tt the estimate is 13.78 dB.
+the LO spends there. At tt the estimate is NOISE_TT_TEXT dB.
 
 The IM3 products do not grow at 3 dB/dB. Over -45 to -30 dBm per tone the
 fitted slopes are 2.29 to 2.65 (`make im3-slope`, tt and ff_cold, extracted
@@ -164,7 +164,10 @@ neighbours read. Codes 0 and 15 raise an out-of-range flag.
 
 The procedure was run on the transistors (`make production-trim`, extracted
 core) at each process corner and on the ten fixed-seed mismatch samples (seeds
-1 to 10) at tt and ss_hot. The results are in doc/production_trim.csv.
+1 to 10) at tt and ss_hot, on the cells of commit 31d1629. It has not been
+rerun on the faster LO edge, with which the CI run of section 5 picks code 3
+at tt and ss_hot and code 5 at ff_cold (9.62, 9.12 and 10.26 dB at 27 C and
+1.8 V). The results are in doc/production_trim.csv.
 
 =================== ====== ================ ====================
 Corner              Code   Port gain        Offset from 9.5 dB
@@ -198,42 +201,45 @@ ss_hot. The offset at ss and ff is the IF-only trim's error (section 10).
 
 The DAC is a base of 21 units plus binary 1, 2, 4 and 8 units, mirrored from
 a 161-unit reference. The gain at a fixed code spreads over the ten samples by
-0.155 dB (sample sigma at code 5, mix bench at tt, 9.37 to 9.95 dB), and
+0.218 dB (sample sigma at code 5, mix bench at tt, 9.74 to 10.46 dB), and
 codes 0 and 15 bracket 9.5 dB at every transistor and resistor crossing with
-0.98 dB or more to spare (row trim_range), which covers 0.15 dB plus four
-such sigmas on both sides. The steps run from 0.31 dB between codes 0 and 1
-to 0.11 dB between codes 14 and 15 at tt, and are 0.18 to 0.26 dB next to
-the codes that the corners pick.
+0.75 dB or more to spare (row trim_range, worst at code 0 at ff with high
+resistors). The steps run from 0.33 dB between codes 0 and 1 to 0.12 dB
+between codes 14 and 15 at tt, and are 0.23 to 0.28 dB next to the codes
+that the corners pick (CI run of section 5).
 
 6.1 Drift after trim
 ~~~~~~~~~~~~~~~~~~~~
 
 `make drift-split` trims at 27 C and 1.8 V and then runs the picked code over
 1.62 to 1.98 V and -20 to 85 C, with the gain split into the terms of
-section 7 (extracted core, results in doc/drift_split.csv). At tt, code 4,
-the gain moves +0.18 dB at -20 C and -0.43 dB at 85 C against 27 C, and
-rises 0.16 to 0.23 dB from 1.62 to 1.98 V. The table gives the trimmed gain
-at the window's four worst cases, each trimmed at its own transistor and
-resistor corner, as the sum of the trim's error, its half step, the supply
-term (against 1.8 V) and the temperature term (against 27 C).
+section 7 (extracted core, commit 4828ca9, results in doc/drift_split.csv).
+At tt, code 3, the gain moves +0.11 dB at -20 C and -0.31 dB at 85 C against
+27 C at 1.8 V, and rises 0.15 to 0.21 dB from 1.62 to 1.98 V. The table gives the trimmed gain at the window's four worst
+cases, each trimmed at its own transistor and resistor corner, as the sum of
+the trim's error, its half step, the supply term (against 1.8 V) and the
+temperature term (against 27 C).
 
 ============================== ====== ======== ========= ====== =========== ========
 Case (run)                     Code   Trim     Half step Supply Temperature Gain
 ============================== ====== ======== ========= ====== =========== ========
-ss, low R, 1.98 V, -20 C       6      +0.52    +0.02     +0.07  +0.13       10.24 dB
+ss, low R, 1.98 V, -20 C       5      +0.52    +0.09     +0.06  +0.09       10.25 dB
 (ss_hv_cold_lr)
-ff, low R, 1.98 V, -20 C       7      +0.74    +0.01     +0.11  +0.30       10.66 dB
+ff, low R, 1.98 V, -20 C       5      +0.74    +0.02     +0.10  +0.24       10.60 dB
 (ff_cold)
-ss, high R, 1.62 V, 85 C       3      -0.53    -0.03     -0.10  -0.39       8.45 dB
+ss, high R, 1.62 V, 85 C       3      -0.52    +0.15     -0.09  -0.28       8.76 dB
 (ss_hot)
-ff, high R, 1.62 V, 85 C       4      -0.35    +0.06     -0.16  -0.64       8.42 dB
+ff, high R, 1.62 V, 85 C       2      -0.32    -0.11     -0.14  -0.45       8.49 dB
 (ff_lv_hot_hr)
 ============================== ====== ======== ========= ====== =========== ========
 
-The terms are in dB. The temperature term is mostly commutation (+0.18 to
-+0.31 dB cold, -0.34 to -0.59 dB hot), because the quad's overdrive grows
-with temperature while the LO swing is held. The sixth attempt at the window
-(doc/attempts) gives the whole split.
+The terms are in dB. The temperature term is still mostly commutation (+0.10
+to +0.18 dB cold, -0.17 to -0.30 dB hot). The seventh attempt at the window
+(doc/attempts) split it with a run at a fifth of the RF and LO frequencies,
+where it shrinks to a fifth to a third, and made the LO edge faster, which
+took 0.04 to 0.11 dB off each case against the sixth attempt. The CI run of
+section 5, with the faster VB loop of the same version, gives the same
+window within 0.01 dB.
 
 7 Model
 -------
@@ -415,31 +421,30 @@ the extracted core unless the record says otherwise.
 ============================ =========================== ===================================== ========
 Row                          Worst figure (limit)        Reason                                Attempts
 ============================ =========================== ===================================== ========
-trimmed_gain_window          8.45 dB ss_hot, 10.66 dB    the temperature term exceeds its      6
-                             ff_cold (8.5 to 10.5 dB)    share at all four worst cases
+trimmed_gain_window          10.60 dB ff_cold (8.5 to    the temperature term exceeds its      7
+                             10.5 dB)                    share cold at ff with low resistors
                                                          (commutation), and the IF-only trim
-                                                         is 0.53 to 0.74 dB off at the
-                                                         resistor corners
+                                                         is 0.74 dB off there
 trim_port_error              0.74 dB ff_cold (0.6 dB)    R_in follows R_L at a trimmed gain    none of
                                                                                                its own
-crossing_gain                8.42 dB ff_lv_hot_hr (8.5   gain falls 0.64 dB from 27 to 85 C    none of
+crossing_gain                8.48 dB ff_lv_hot_hr (8.5   gain falls 0.45 dB from 27 to 85 C    none of
                              to 10.5 dB)                 at ff with high resistors             its own
 ============================ =========================== ===================================== ========
 
 The row trim_port_error is a term of the window's budget and crossing_gain at
-ff_lv_hot_hr one of its cases, and the window's sixth attempt measured and
-analysed both. Neither row has an attempt of its own.
+ff_lv_hot_hr one of its cases, and the window's sixth and seventh attempts
+measured and analysed both. Neither row has an attempt of its own.
 The wider input stage, both low-threshold input stages and the first attempt
 at i0_supply also read crossing_gain at some crossings, but none of them
 aimed at it.
 
 The targets without a row of their own are listed in signoff/pending too:
-the LO swing held within 3 % (-3.6 % at ff, 1.62 V, 85 C with low
-resistors), a DAC step of 0.2 dB next to the picked codes (0.18 to 0.26 dB,
-one attempt), and a gain spread at a fixed code of about 0.15 dB
-(0.155 dB). The quad gate replica of the third version's plan is not built
-yet. The quad keeps at least 72.6 mV of margin at every crossing, which
-meets the row's 50 mV but not the 100 mV under which the plan builds the
-replica, so the replica is listed as a part not yet built. The stretch
-rows (noise figure and LO isolation over mismatch) and the tool item on
-core_s11 are explained there. The drawn core covers 11187 um2.
+the LO swing held within 3 % (-4.7 % at ff_cold and +5.3 % at ss_hot with the
+faster LO edge), a DAC step of 0.2 dB next to the picked codes (0.23 to
+0.28 dB, one attempt), and a gain spread at a fixed code of about 0.15 dB
+(0.218 dB). The quad gate replica of the third version's plan is not built.
+With the faster LO edge the quad keeps at least 107.9 mV of margin at every
+crossing and 163 mV at the corners, above the 100 mV under which the plan
+builds the replica, so it comes with a swing that rises with temperature. The
+stretch rows (noise figure and LO isolation over mismatch) and the tool item
+on core_s11 are explained there. The drawn core covers 11187 um2.

@@ -38,62 +38,65 @@ The macro has the pins below.
 The datasheet, doc/datasheet.rst, gives every row with its run and netlist, the production trim, the model and the plots.
 
 Every figure below comes from the `signoff run signoff/anamix.toml` of one
-CI run (`bash .ci/run` on a clean clone of commit 31d1629), with the core
+CI run (`bash .ci/run` on a clean clone of commit 75a4790), with the core
 (rf_input, switching_quad, RL1, RL2 and the VB and VC capacitors) drawn and
 simulated from its C-only extraction; lo_buffer, if_buffer and trim_bias are
 schematic netlists with estimated wire loads. The trim benches pick the code
 at 27 C and 1.8 V from the IF amplitude alone and then measure at the
-corner's own supply and temperature.
+corner's own supply and temperature. Every transient bench drives the LO
+pins at 600 mV peak to peak differential (598 mV at tt, from an EMF of
+222 mV a side through 50 ohm and 330 fF).
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Conversion gain after trim | >= 8 dB | 8.45 dB | ss_hot | met (tt 9.57 dB) |
-| Trimmed gain window over supply and temperature | 8.5 to 10.5 dB | 8.45 to 10.66 dB | ss_hot, ff_cold | missed (tt 9.03 to 9.83 dB, met; ss_hot 8.45 to 9.15 dB; ff_cold 9.43 to 10.66 dB) |
-| S11, 0.4 to 2.5 GHz, every code | <= -9 dB | -11.91 dB | ff_cold | met (tt -14.39 dB) |
-| IIP3 at the trimmed code | >= -10 dBm | -3.58 dBm | ss_cold | met (tt -2.37 dBm) |
-| IF 3 dB bandwidth | >= 200 MHz | 704 MHz | ss_hot | met (tt 859 MHz) |
-| Low-voltage yield, 10 mismatch samples | >= 7 dB | 8.34 dB | ss_hot, sample 7 | met |
-| Supply current at code 15 | <= 13 mA | 7.49 mA | tt | met |
-| Whole circuit at code 5, typical | >= 8 dB | 9.79 dB | tt | met |
-| Whole circuit at code 5, every corner | >= 6 dB | 8.93 dB | ss_hot | met |
-| Phase margin of the VB loop, codes 0 and 15 | >= 45 deg | 74.0 deg | ff_cold | met (tt 74.3 deg) |
+| Conversion gain after trim | >= 8 dB | 8.75 dB | ss_hot | met (tt 9.62 dB) |
+| Trimmed gain window over supply and temperature | 8.5 to 10.5 dB | 10.60 dB | ff_cold | missed (ff_cold 9.63 to 10.60 dB; tt 9.21 to 9.80 dB and ss_hot 8.75 to 9.24 dB, met) |
+| S11, 0.4 to 2.5 GHz, every code | <= -9 dB | -12.18 dB | ff_cold | met (tt -14.66 dB) |
+| IIP3 at the trimmed code | >= -10 dBm | -2.73 dBm | ss_cold | met (tt -1.79 dBm) |
+| IF 3 dB bandwidth | >= 200 MHz | 711 MHz | ss_hot | met (tt 866 MHz) |
+| Low-voltage yield, 10 mismatch samples | >= 7 dB | 8.44 dB | ss_hot, sample 6 | met |
+| Supply current at code 15 | <= 13 mA | 8.83 mA | tt | met |
+| Whole circuit at code 5, typical | >= 8 dB | 10.12 dB | tt | met |
+| Whole circuit at code 5, every corner | >= 6 dB | 9.28 dB | ss_hot | met |
+| Phase margin of the VB loop, codes 0 and 15 | >= 45 deg | 65.9 deg | tt | met |
 | I0 after a supply ramp from 0 V | within 2 % | 0.000 % | every corner | met |
-| Model against transistors, code 5 | <= 0.5 dB | 0.17 dB | ss_cold | met (tt 0.10 dB) |
-| DSB noise figure, .noise estimate (stretch) | <= 14 dB | 14.59 dB | ss_hot | missed (tt 13.78 dB) |
-| LO-to-IF isolation, 10 samples (stretch) | >= 40 dB | 36.62 dB | tt, sample 9 | missed (46.18 dB with no mismatch) |
+| Model against transistors, code 5 | <= 0.5 dB | 0.11 dB | ss_cold | met (tt 0.07 dB) |
+| DSB noise figure, .noise estimate (stretch) | <= 14 dB | NOISE_WORST | NOISE_CORNER | NOISE_STATUS |
+| LO-to-IF isolation, 10 samples (stretch) | >= 40 dB | 37.43 dB | tt, sample 2 | missed (49.44 dB with no mismatch) |
 
 The yield and isolation figures cover the ten fixed-seed mismatch samples
-that CI runs, and those ten only; at ss_hot the ten give 8.34 to 8.67 dB. At
-tt and code 5 the ten samples' gain has a sample sigma of 0.155 dB (9.37 to
-9.95 dB). After trim (`make production-trim`) the nominal chips read
-9.57 dB at tt (code 4), 8.94 dB at ss_hot (code 3) and 10.25 dB at ff_cold
-(code 7), and the ten samples 9.535 dB mean and 0.091 dB sigma at tt and
-8.988 dB and 0.127 dB at ss_hot, none out of range. The model's Monte Carlo
-of 2000 parts (`make model-yield`) puts no part out of the trim range at tt,
-ss_hot or ff_cold.
+that CI runs, and those ten only; at ss_hot the ten give 8.44 to 8.71 dB. At
+tt and code 5 the ten samples' gain has a sample sigma of 0.218 dB (9.74 to
+10.46 dB). The production trim, the model's Monte Carlo and the plots of the
+datasheet were last run on the third version's cells (commit 31d1629) and
+are not rerun here.
 
 The project's own rows from the design review are judged in the same run:
-headroom of M5, M8 and the quad, VB regulation, I0 over supply, branch
-balance, LO offset, nominal LO isolation, settling, trim error, trim range at
-the process and resistor crossings, DAC step and monotonicity, and the LO
-buffer's loop and start-up. One is missed: the IF-only trim is 0.74 dB off
-at ff_cold against 0.6 dB (0.53 dB at ss_hot). The M5 margin is 124 mV or
-more at every corner and I0 moves 0.29 % at most from 1.62 to 1.98 V.
+headroom of M5, M8, the quad and the LO pair and tail, VB regulation, I0
+over supply, branch balance, LO offset over the mismatch samples, nominal
+LO isolation, settling, trim error, trim range at the process and resistor
+crossings, DAC step and monotonicity, and the LO buffer's loop and
+start-up. One is missed: the IF-only trim is 0.74 dB off at ff_cold
+against 0.6 dB. The M5 margin is 136.6 mV or more at every corner, the LO
+tail keeps 103 mV at ss_hot, and I0 moves 0.22 % at most from 1.62 to
+1.98 V.
 
 The crossings of the specification's ranges (transistor corner, supply,
 temperature and resistor corner) are a configuration of their own,
 `signoff/crossings.toml`, with a row for each case that once failed there.
-All its headroom, loop and supply rows are met. The trimmed gain is 8.42 dB
+All its headroom, loop and supply rows are met. The trimmed gain is 8.48 dB
 at ff, 1.62 V, 85 C with high resistors, under the 8.5 dB of the window. The
-M5 margin is 56.4 mV at ss, 1.62 V, -20 C with low resistors, and the quad
-keeps 72.6 mV at ff, 1.98 V, 85 C. `make drift-split` splits the trimmed
-gain over supply and temperature by gain term at the window's worst cases
-(doc/drift_split.csv, datasheet section 6.1).
+M5 margin is 75.1 mV at ss, 1.62 V, -20 C with low resistors, and the quad
+keeps 107.9 mV at ff, 1.98 V, 85 C with low resistors. The seventh attempt
+at the window (doc/attempts) splits the commutation term by a run at a fifth
+of the RF and LO frequencies and measures the window's budget at its four
+cases; `make commutation-split` and `make drift-split` make its figures.
 
 The core covers 11187 um2 (`mixer_core.area_um2`, most of it the two
 bypass capacitors) and passes DRC and LVS in `signoff run
 signoff/mixer_core.toml`, with M5 to M8 as nfet_01v8_lvt under the lvtn
-implant. Its layout is shown in `doc/mixer_core_layout.png`.
+implant and RL1 and RL2 drawn as two units each, A B B A between dummies.
+Its layout is shown in `doc/mixer_core_layout.png`.
 
 Rows that are missed, and parts not yet built, are listed with their figures in
 `signoff/pending`. The design failures met so far and their fixes are in the
@@ -130,7 +133,8 @@ gm/ID tables) and `make port-table` (the characterised port factor that the
 trim uses, to be regenerated after any change to the input stage or the
 bias). The datasheet's own runs are `make production-trim`, `make im3-slope`,
 `make window-sweep`, `make drift-split` (the trimmed gain over supply and
-temperature, split by gain term), `make model-yield` (the model's Monte Carlo
+temperature, split by gain term), `make commutation-split` (the gain against
+the LO swing and the commutation term at a fifth of the frequencies), `make model-yield` (the model's Monte Carlo
 yield and LO feedthrough) and `make plots`; the datasheet names the run behind
 each figure.
 
