@@ -237,7 +237,8 @@ The terms are in dB. The temperature term is still mostly commutation (+0.10
 to +0.18 dB cold, -0.17 to -0.30 dB hot). The seventh attempt at the window
 (doc/attempts) split it with a run at a fifth of the RF and LO frequencies,
 where it shrinks to a fifth to a third, and made the LO edge faster, which
-took 0.04 to 0.11 dB off each case against the sixth attempt. The CI run of
+cut the temperature term by 0.04 to 0.19 dB at the four cases against the
+sixth attempt. The CI run of
 section 5, with the faster VB loop of the same version, gives the same
 window within 0.01 dB.
 

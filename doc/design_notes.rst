@@ -1164,3 +1164,30 @@ gives 17.4 dB. I0 is now averaged from 20 to 30 ns and the supply current
 over eight whole LO periods from 8.33 ns, and the iip3 capture runs from 50
 to 130 ns, where the IM3 bins move by at most 0.15 % between successive 40 ns
 windows.
+
+*Noise bench holds.* With both LO pins biased from VCMR, the noise bench's
+held states missed their levels by 115 mV at tt (``signoff run
+signoff/anamix.toml``, noise bench, state 0), because it set each held node
+from its own resistance alone, and a current into one pin now moves the
+other through VCMR. The bench now probes each held node in turn and solves
+the whole resistance matrix for the hold currents.
+
+*LO edge.* The commutation split of the window's seventh attempt showed most
+of the commutation term's drift to depend on the LO period, and the edge at
+the quad gates to slow 7 to 12 % from 27 to 85 C. The LO buffer now has half
+the load (eight units) and 1.65 times the tail (3.3 mA), with a pair twice as
+wide. The slope at the crossing rose 12 to 52 % and now falls at most 4.3 %
+hot, and the temperature term fell by 0.04 to 0.19 dB at the window's four
+cases. The supply current at code 15 rose from 7.49 to 8.83 mA at tt, with
+the faster VB loop's load stack. The swing at the gates is 417.5 mV at tt but
+moves more with the corner than before, from 397.9 mV at ff_cold to
+439.8 mV at ss_hot (mix bench of the CI run of 75a4790).
+
+*Quad gate level.* The replica that would lower the quad gates below VDD is
+not yet needed. With the faster edge the on gate's peak fell from 2011 to
+1988 mV at tt, and the quad keeps 107.9 mV or more at every crossing (row
+crossing_margin_quad, ff_hv_hot_lr, against 72.6 mV before) and 163 mV or
+more at the corners (row headroom_quad, ss_hot), above the 100 mV at which
+the replica is planned. M5 keeps 75.1 mV at ss_lv_cold_lr. A swing that
+rises with temperature will raise the on gate's peak, and the replica comes
+with it.
