@@ -8,7 +8,8 @@ Wider input stage for the VB headroom at 1.62 V
 Change
 ------
 
-The cells of this attempt are kept on the branch attempt-wide, not on main.
+The cells of this attempt are not kept on main, neither on a branch nor as a
+patch. The list below gives its netlist change device by device.
 
 The input stage stacks R_L, the on quad device, M5, R1, the RF pin, R2 and
 the diode M6 from VDD down, and VB = Vgs5 + I0 (R1 + R2) + Vgs6 (architecture,
