@@ -122,7 +122,7 @@ Gain at code 5, corners  >= 6 dB     9.28 dB (ss_hot)    10.12 dB      met
 VB loop phase margin     >= 45 deg   65.9 deg (tt)       65.9 deg      met
 Bias start-up            +- 2 %      0.00 %              0.00 %        met
 Model against circuit    <= 0.5 dB   0.11 dB (ss_cold)   0.07 dB       met
-DSB noise figure (est.)  <= 14 dB    NOISE_DS_WORST      NOISE_DS_TT   NOISE_DS_STATUS
+DSB noise figure (est.)  <= 14 dB    14.27 dB (ss_hot)   13.57 dB      stretch, missed
 LO-IF isolation, samples >= 40 dB    37.43 dB (sample 2) 49.44 dB      stretch, missed
 ======================== =========== =================== ============= ==============
 
@@ -141,7 +141,7 @@ the bands around three times the LO, because the running quad chops the bias
 network's low-frequency noise away from the IF. The noise of the quad, the
 loads, the followers and the LO buffer is taken at 50 MHz from held quad
 states, including states within the LO transition, each weighted by the time
-the LO spends there. At tt the estimate is NOISE_TT_TEXT dB.
+the LO spends there. At tt the estimate is 13.57 dB.
 
 The IM3 products do not grow at 3 dB/dB. Over -45 to -30 dBm per tone the
 fitted slopes are 2.29 to 2.65 (`make im3-slope`, tt and ff_cold, extracted
@@ -267,23 +267,23 @@ section 5 (extracted core).
 ======== ====== ===== =========== ======= ===== ========= ============ =====
 Corner   R_in   Tail  Commutation R_L     A_if  Model     Transistors  Error
 ======== ====== ===== =========== ======= ===== ========= ============ =====
-tt       40.4   0.773 0.830       334.0   0.924 9.89 dB   9.79 dB      0.10
-ss_hot   46.6   0.720 0.802       387.5   0.929 9.08 dB   8.93 dB      0.15
-ss_cold  44.7   0.729 0.850       372.5   0.930 9.71 dB   9.54 dB      0.17
-ff_cold  34.8   0.819 0.844       282.6   0.921 10.35 dB  10.29 dB     0.06
+tt       40.3   0.774 0.848       331.1   0.941 10.19 dB  10.12 dB     0.07
+ss_hot   46.5   0.722 0.827       383.2   0.940 9.39 dB   9.28 dB      0.10
+ss_cold  44.6   0.730 0.854       368.2   0.943 9.80 dB   9.69 dB      0.11
+ff_cold  34.8   0.819 0.854       280.8   0.947 10.64 dB  10.60 dB     0.05
 ======== ====== ===== =========== ======= ===== ========= ============ =====
 
 R_in and R_L are in ohm and the error in dB. The quad's DC switching law over
-the same gate waveform gives a quasi-static commutation of 0.95 to 0.98; the
+the same gate waveform gives a quasi-static commutation of 0.98 to 0.99; the
 running quad passes 0.85 to 0.87 of that, because its tail and gate
 capacitances charge within each LO transition. The held followers give an
-A_if of 0.967 to 0.971; with the quad running they lose about 4 % more, because
+A_if of 0.967 to 0.971; with the quad running they lose about 3 % more, because
 they mix the sum product at 4.85 GHz with the common-mode ripple at twice the
 LO on the IF nodes back to the IF. doc/gain_code.png shows the model's
 16-code sweep at each corner.
 
-The same bench reads the LO feedthrough at the IF with no mismatch (45.6 dB
-isolation at tt, 47.6 dB at ss_hot, 47.9 dB at ss_cold and 46.3 dB at
+The same bench reads the LO feedthrough at the IF with no mismatch (48.9 dB
+isolation at tt, 50.2 dB at ss_hot, 51.1 dB at ss_cold and 52.4 dB at
 ff_cold) and the third-order term of the held input stage's static transfer.
 
 7.1 Port and IF response
@@ -308,15 +308,15 @@ if_bandwidth benches at each corner, all from the sign-off run of section 5.
 Corner   S11, model (code)      S11, transistors       IF 3 dB, model IF 3 dB,
                                 (code)                                transistors
 ======== ====================== ====================== ============== ==============
-tt       -14.50 dB (15)         -14.39 dB (15)         859 MHz        859 MHz
-ss_hot   -14.21 dB (0)          -14.36 dB (0)          709 MHz        704 MHz
-ss_cold  -14.26 dB (0)          -14.45 dB (0)          788 MHz        774 MHz
-ff_cold  -12.02 dB (15)         -11.91 dB (15)         >= 1000 MHz    >= 1000 MHz
+tt       -14.48 dB (15)         -14.66 dB (15)         867 MHz        866 MHz
+ss_hot   -14.27 dB (0)          -14.05 dB (0)          716 MHz        711 MHz
+ss_cold  -14.29 dB (0)          -13.92 dB (0)          808 MHz        795 MHz
+ff_cold  -12.01 dB (15)         -12.18 dB (15)         >= 1000 MHz    >= 1000 MHz
 ======== ====================== ====================== ============== ==============
 
 The model holds the quad in one state for the port, while the s11 bench
-takes the worse of both LO states. The two agree within 0.19 dB, and the
-bandwidths within 1.9 %. At ff_cold both IF responses stay within 3 dB up to
+leaves it at its crossing with the LO source at rest. The two agree within
+0.37 dB, and the bandwidths within 1.6 %. At ff_cold both IF responses stay within 3 dB up to
 the last tone at 1 GHz, so both figures there are lower bounds. doc/s11.png
 and doc/if_response.png draw the model's curves dashed over the
 transistors'.
@@ -444,7 +444,7 @@ the LO swing held within 3 % (-4.7 % at ff_cold and +5.3 % at ss_hot with the
 faster LO edge), a DAC step of 0.2 dB next to the picked codes (0.23 to
 0.28 dB, one attempt), and a gain spread at a fixed code of about 0.15 dB
 (0.218 dB). The quad gate replica of the third version's plan is not built.
-With the faster LO edge the quad keeps at least 107.9 mV of margin at every
+With the faster LO edge the quad keeps at least 108.4 mV of margin at every
 crossing and 163 mV at the corners, above the 100 mV under which the plan
 builds the replica, so it comes with a swing that rises with temperature. The
 stretch rows (noise figure and LO isolation over mismatch) and the tool item

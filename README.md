@@ -61,7 +61,7 @@ pins at 600 mV peak to peak differential (598 mV at tt, from an EMF of
 | Phase margin of the VB loop, codes 0 and 15 | >= 45 deg | 65.9 deg | tt | met |
 | I0 after a supply ramp from 0 V | within 2 % | 0.000 % | every corner | met |
 | Model against transistors, code 5 | <= 0.5 dB | 0.11 dB | ss_cold | met (tt 0.07 dB) |
-| DSB noise figure, .noise estimate (stretch) | <= 14 dB | NOISE_WORST | NOISE_CORNER | NOISE_STATUS |
+| DSB noise figure, .noise estimate (stretch) | <= 14 dB | 14.27 dB | ss_hot | missed (tt 13.57 dB) |
 | LO-to-IF isolation, 10 samples (stretch) | >= 40 dB | 37.43 dB | tt, sample 2 | missed (49.44 dB with no mismatch) |
 
 The yield and isolation figures cover the ten fixed-seed mismatch samples
@@ -86,8 +86,8 @@ temperature and resistor corner) are a configuration of their own,
 `signoff/crossings.toml`, with a row for each case that once failed there.
 All its headroom, loop and supply rows are met. The trimmed gain is 8.48 dB
 at ff, 1.62 V, 85 C with high resistors, under the 8.5 dB of the window. The
-M5 margin is 75.1 mV at ss, 1.62 V, -20 C with low resistors, and the quad
-keeps 107.9 mV at ff, 1.98 V, 85 C with low resistors. The seventh attempt
+M5 margin is 75.2 mV at ss, 1.62 V, -20 C with low resistors, and the quad
+keeps 108.4 mV at ff, 1.98 V, 85 C with low resistors. The seventh attempt
 at the window (doc/attempts) splits the commutation term by a run at a fifth
 of the RF and LO frequencies and measures the window's budget at its four
 cases; `make commutation-split` and `make drift-split` make its figures.
