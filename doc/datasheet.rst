@@ -68,7 +68,7 @@ RF tones            2.45 GHz; 2.45 and 2.475 GHz at -30 dBm each for IIP3
 LO source           two trapezoids of +-222 mV EMF at 2.40 GHz with 50 ps
                     edges, each through 50 ohm and 330 fF, for 600 mV
                     peak-to-peak differential at the LO pins (598 mV at tt,
-                    594 to 600 mV over the corners and crossings run)
+                    594 to 604 mV over the corners and crossings run)
 IF load             1 pF in parallel with 10 kohm on each output
 IREF                50 uA from VDD
 Trim pins           VDD or 0 V through 1 kohm
