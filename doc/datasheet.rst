@@ -31,7 +31,7 @@ The pins of the macro are listed below.
 ========== ========= ===================================================
 Pin        Direction Description
 ========== ========= ===================================================
-RF         input     RF voltage, DC-coupled at about 0.72 V; couple the source in through a capacitor
+RF         input     RF voltage, DC-coupled at the input stage's own level, which follows the trim code and the corner. Couple the source in through a capacitor
 LO_P, LO_N input     balanced LO, 600 mV peak-to-peak differential, self-biased at two thirds of VDD
 IF_P, IF_N output    differential IF, about 0.78 V common mode
 IREF       input     50 uA reference current, constant over temperature

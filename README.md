@@ -26,7 +26,7 @@ The macro has the pins below.
 
 | Pin | Direction | Function |
 |---|---|---|
-| RF | input | RF voltage, DC-coupled at the input stage's own level (about 0.7 V) |
+| RF | input | RF voltage, DC-coupled at the input stage's own level, which follows the trim code and the corner. Couple the source in through a capacitor |
 | LO_P, LO_N | input | Balanced LO, 600 mV peak-to-peak differential, self-biased at two thirds of VDD |
 | IF_P, IF_N | output | Differential IF from the source followers |
 | IREF | input | 50 uA reference current, constant over temperature |
