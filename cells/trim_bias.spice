@@ -168,7 +168,10 @@ XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6 
 
 * The follower lifts PS a Vgs above the mirror gate, which keeps XMQR in
 * saturation with its drain at PS.
-XMLS   VDD   PS    PG    PG   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=13.16  ps=20.32   $ body on source, so PS - PG does not follow VDD
+* RLS is where the follower_loop testbench opens that loop. A metal strap
+* draws no mismatch, so the samples keep their draws.
+RLS    PS    PSG   sky130_fd_pr__res_generic_m1 w=1 l=2
+XMLS   VDD   PSG   PG    PG   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=13.16  ps=20.32   $ body on source, so PS - PG does not follow VDD
 XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=41.28  ps=41.86   $ 100 uA
 
 * XRPS puts a zero under the pole at PS, which damps the follower loop
