@@ -19,9 +19,10 @@ SETTLE = 10e-9
 CAPTURE = (SETTLE, SETTLE + 20e-9)
 
 # The LO start kicks VB through M5, and I0 is back within 0.1 % of its
-# running value after 7 ns at tt but 19 ns at ff_cold. I0 and the VB
-# regulation are therefore averaged from 20 ns, over 24 LO periods that end
-# with the capture.
+# running value after 9 ns at tt but 24 ns at ff_cold, where its undershoot
+# peaks at 0.13 %. I0 and the VB regulation are averaged from 20 ns, over 24
+# LO periods that end with the capture, a mean within 0.1 % of the running
+# value at the four sign-off corners.
 I0_WINDOW = (20e-9, 30e-9)
 
 

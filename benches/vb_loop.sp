@@ -65,8 +65,12 @@ foreach trimcode 0 15
   * from a sentinel and is checked before it is printed.
   let f_unity = -1
   let phase_unity = 1000
+  let f_180 = -1
+  let mag_180 = -1
   meas ac f_unity when mag=1 fall=1
   meas ac phase_unity find phase when mag=1 fall=1
+  meas ac f_180 when phase=-180 cross=1
+  meas ac mag_180 find mag when phase=-180 cross=1
   echo "code = $trimcode"
   if f_unity < 0 | phase_unity > 360
     echo "Error: the loop at code $trimcode has no unity-gain crossing"
@@ -77,6 +81,13 @@ foreach trimcode 0 15
     echo "dc_gain_db = $&dc_gain_db"
     echo "f_unity_hz = $&f_unity"
     echo "phase_margin_deg = $&phase_margin_deg"
+    if f_180 > 0 & mag_180 > 0
+      let gain_margin_db = -20*log10(mag_180)
+      echo "gain_margin_db = $&gain_margin_db"
+    else
+      echo "Error: the loop at code $trimcode reaches no -180 deg below 10 GHz"
+      set failed = 1
+    end
   end
 end
 

@@ -174,22 +174,24 @@ RLS    PS    PSG   sky130_fd_pr__res_generic_m1 w=1 l=2
 XMLS   VDD   PSG   PG    PG   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=13.16  ps=20.32   $ body on source, so PS - PG does not follow VDD
 XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=41.28  ps=41.86   $ 100 uA
 
-* XRPS puts a zero under the pole at PS, which damps the follower loop
-* through PS and PG. Without it that loop rang near 50 MHz when the LO
-* started, and its peak left the VB loop 3.9 dB of gain margin at tt, code 15
-* (17.4 dB with it).
-XCPS   PS    PSZ   sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XRPS   PSZ   VSS   sky130_fd_pr__res_generic_po w=1 l=41.5   $ about 2 kohm, no DC current
+* XCPS makes PS the dominant node of the follower loop through PS and PG,
+* and XRPS adds a zero. Above the zero the loop gain is gm of XMPS times
+* XRPS, about 2 at tt, and the follower's pole at PG sets the crossing at 19
+* to 47 MHz, with 55 to 80 degrees of phase margin and 10.7 to 15 dB of gain
+* margin at the corners and crossings. XCPS keeps the zero (14 MHz at tt)
+* under that crossing.
+XCPS   PS    PSZ   sky130_fd_pr__cap_mim_m3_1 w=90 l=90      $ about 16 pF
+XRPS   PSZ   VSS   sky130_fd_pr__res_generic_po w=1 l=13.8   $ about 0.7 kohm, no DC current
 
 * The pass device may run in triode at 1.62 V and -20 C; it stays near weak
 * inversion there, so its gm holds up. It feeds the quarter stack at VB at
 * the density that 400 um gave the eighth stack, and keeps 46 mV above Vdsat
 * at code 15 at ss, 1.62 V, -20 C with low resistors.
 * XCX sets the dominant pole at X and is tied to VDD, so that X follows
-* supply steps. The loop crosses unity at 7 to 17 MHz with 64 to 75 degrees
-* of phase margin at the corners and crossings. The LO start kicks VB through
-* M5, and I0 is back within 0.1 % after 7 ns at tt and 19 ns at ff_cold (14
-* and 37 ns with a 70 um XCX, a 400 um XMPB and an eighth stack).
+* supply steps. The loop crosses unity at 7 to 16 MHz with 53 to 66 degrees
+* of phase margin and 13 to 17.5 dB of gain margin at the corners and
+* crossings. The LO start kicks VB through M5, and I0 is back within 0.1 %
+* after 9 ns at tt and 24 ns at ff_cold.
 * XRG is where the vb_loop testbench opens the loop for its two injections.
 XRG    X     XG    sky130_fd_pr__res_generic_po w=1 l=2
 XMPB   VB    XG    VDD   VDD  sky130_fd_pr__pfet_01v8 l=0.5 w=800 nf=80 ad=116   as=118.9 pd=823.2  ps=843.78
