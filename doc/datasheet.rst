@@ -119,12 +119,20 @@ Low-voltage yield        >= 7 dB     8.44 dB (sample 6)  (ss_hot only) met
 Supply current, code 15  <= 13 mA    8.83 mA             8.83 mA       met
 Gain at code 5           >= 8 dB     10.12 dB            10.12 dB      met
 Gain at code 5, corners  >= 6 dB     9.28 dB (ss_hot)    10.12 dB      met
-VB loop phase margin     >= 45 deg   65.9 deg (tt)       65.9 deg      met
+VB loop phase margin     >= 45 deg   55.5 deg (ff_cold)  56.5 deg      met
+Follower phase margin    >= 45 deg   63.8 deg (ff_cold)  69.7 deg      met
 Bias start-up            +- 2 %      0.00 %              0.00 %        met
 Model against circuit    <= 0.5 dB   0.11 dB (ss_cold)   0.07 dB       met
 DSB noise figure (est.)  <= 14 dB    14.27 dB (ss_hot)   13.57 dB      stretch, missed
 LO-IF isolation, samples >= 40 dB    37.43 dB (sample 2) 49.44 dB      stretch, missed
 ======================== =========== =================== ============= ==============
+
+The two loop rows come from ``signoff sim signoff/anamix.toml vb_loop
+follower_loop`` on commit d5e3e05, which changed the follower loop's zero
+after that CI run. The follower loop is the VB replica's inner loop through
+PS and PG, opened at the gate of XMLS. At the six crossings the VB loop keeps
+53.2 degrees and the follower loop 55.4 degrees or more, and their gain
+margins are 13.0 and 10.7 dB or more over the corners and crossings.
 
 The gain rows read the differential IF amplitude over the RF pin amplitude.
 The low-voltage yield row holds each of the ten fixed-seed mismatch samples,

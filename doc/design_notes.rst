@@ -1154,13 +1154,10 @@ code 5 fell by 0.06 dB.
 the benches averaged I0 from 10 ns and the supply current from 4 ns, and the
 iip3 bench waited until 130 ns. The VB loop is now faster: XCX is 30/30 um
 (about 1.9 pF) instead of 70/70 um, the pass device XMPB is 800 um wide and
-feeds a quarter stack instead of an eighth, and I0 is back within 0.1 %
-after 7 ns at tt and 19 ns at ff_cold. The loop crosses unity at 7 to 17 MHz
-with 64 to 75 degrees of phase margin at the corners and crossings. The
-faster loop showed a second one: the follower XMLS closes a loop through PS
-and PG that rang near 50 MHz after the LO start and left the VB loop 3.9 dB
-of gain margin at tt, code 15. XRPS puts a zero under the pole at PS and
-gives 17.4 dB. I0 is now averaged from 20 to 30 ns and the supply current
+feeds a quarter stack instead of an eighth. The faster loop also exposed
+the follower loop through PS and PG, and section 16 gives the loop figures
+and settling times of the circuit as it stands. I0 is now averaged from 20
+to 30 ns and the supply current
 over eight whole LO periods from 8.33 ns, and the iip3 capture runs from 50
 to 130 ns, where the IM3 bins move by at most 0.15 % between successive 40 ns
 windows.
@@ -1191,3 +1188,66 @@ more at the corners (row headroom_quad, ss_hot), above the 100 mV at which
 the replica is planned. M5 keeps 75.1 mV at ss_lv_cold_lr. A swing that
 rises with temperature will raise the on gate's peak, and the replica comes
 with it.
+
+16 Follower loop of the VB replica
+==================================
+
+The follower XMLS closes a loop inside the VB loop. PS drives PG a Vgs
+lower, PG is the gate of the sense mirror XMPS and of its cascodes, and the
+mirror returns its current to PS. XCPS makes PS the dominant node and XRPS,
+in series with it, adds a zero. Above the zero the loop gain is gm of XMPS
+times XRPS, and the follower's pole at PG, which drives the gates of about
+fifty mirror and cascode devices, sets the unity crossing.
+
+With XRPS at 2.1 kohm and XCPS at 4.1 pF that gain was about 6 at tt. The
+loop crossed unity near 100 MHz and kept 15.3 degrees of phase margin and
+1.7 dB of gain margin at ss_cold, and 32 degrees at tt. The vb_loop bench
+opens the outer loop at XRG, where the follower loop stays closed, so no row
+saw it. The follower_loop bench now opens it at the gate of XMLS by double
+injection across the metal strap RLS, at codes 0 and 15, and its row asks
+for 45 degrees at every corner and crossing. XRPS is 0.7 kohm, for a gain of
+about 2 at tt, and XCPS is 16.3 pF, which keeps the zero at 14 MHz under the
+crossing.
+
+The table below gives both loops at codes 0 and 15, on the schematic of
+trim_bias with the core extracted, from ``signoff sim signoff/anamix.toml
+follower_loop vb_loop`` at the four corners and ``signoff sim
+signoff/crossings.toml follower_loop vb_loop`` at the six crossings, on
+commit d5e3e05.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corners
+     - Crossings
+   * - Follower loop, phase margin
+     - 63.8 (ff_cold) to 79.5 deg
+     - 55.4 (ff_hv_hot_lr) to 72.2 deg
+   * - Follower loop, gain margin
+     - 10.7 (ss_cold) to 13.4 dB
+     - 12.7 to 15.0 dB
+   * - Follower loop, unity crossing
+     - 18.6 to 46.5 MHz
+     - 18.8 to 42.3 MHz
+   * - VB loop, phase margin
+     - 55.5 (ff_cold) to 61.7 deg
+     - 53.2 (ff_hv_hot_lr) to 66.4 deg
+   * - VB loop, gain margin
+     - 13.2 to 17.5 dB
+     - 13.0 to 17.5 dB
+   * - VB loop, unity crossing
+     - 7.0 to 15.6 MHz
+     - 6.7 to 16.0 MHz
+
+Over the ten mismatch samples at ss_cold (``--samples 10``) the follower
+loop keeps 75.7 degrees and 10.1 dB or more. The settling after the LO start
+was read from transients of the mix fixture at codes 5 and 15 with no RF
+tone, in a scratch command bench run through ``signoff sim`` at the four
+corners and not kept. The LO-period mean of the M5 current comes back within
+0.1 % of its mean over 40 to 50 ns after 8.8 ns at tt, 24.2 ns at ff_cold,
+12.1 ns at ss_cold and 11.3 ns at ss_hot at code 5, and at ff_cold it
+undershoots by 0.13 %. Its mean over the trim bench's window of 20 to 30 ns
+lies within 0.094 % of the running value at each of the four corners, and
+the settling row reads 0.005 dB or less (mix bench, four corners).
+

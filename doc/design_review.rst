@@ -294,3 +294,9 @@ a margin used by other findings is lost.
      - Not run yet. The CI time of each configuration is measured with the
        drawing of lo_buffer, if_buffer and trim_bias, which is not built
        yet.
+   * - F1
+     - The follower loop through PS and PG kept 15.3 deg and 1.7 dB at
+       ss_cold, and no bench opened it.
+     - own
+     - XRPS at a third, XCPS at four times.
+     - Row follower_loop_stability at every corner and crossing.

@@ -46,6 +46,9 @@ at 27 C and 1.8 V from the IF amplitude alone and then measure at the
 corner's own supply and temperature. Every transient bench drives the LO
 pins at 600 mV peak to peak differential (598 mV at tt, from an EMF of
 222 mV a side through 50 ohm and 330 fF).
+The two loop rows come instead from `signoff sim signoff/anamix.toml vb_loop
+follower_loop` on commit d5e3e05, which changed the follower loop's zero
+after that CI run.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -58,7 +61,8 @@ pins at 600 mV peak to peak differential (598 mV at tt, from an EMF of
 | Supply current at code 15 | <= 13 mA | 8.83 mA | tt | met |
 | Whole circuit at code 5, typical | >= 8 dB | 10.12 dB | tt | met |
 | Whole circuit at code 5, every corner | >= 6 dB | 9.28 dB | ss_hot | met |
-| Phase margin of the VB loop, codes 0 and 15 | >= 45 deg | 65.9 deg | tt | met |
+| Phase margin of the VB loop, codes 0 and 15 | >= 45 deg | 55.5 deg | ff_cold | met (tt 56.5 deg) |
+| Phase margin of the follower loop inside it, codes 0 and 15 | >= 45 deg | 63.8 deg | ff_cold | met (tt 69.7 deg) |
 | I0 after a supply ramp from 0 V | within 2 % | 0.000 % | every corner | met |
 | Model against transistors, code 5 | <= 0.5 dB | 0.11 dB | ss_cold | met (tt 0.07 dB) |
 | DSB noise figure, .noise estimate (stretch) | <= 14 dB | 14.27 dB | ss_hot | missed (tt 13.57 dB) |
