@@ -19,7 +19,7 @@ CRF  rf_ac rf 10p
 * ----------------------------------------------------------------------------
 * loop break at the gate of XMLS
 * ----------------------------------------------------------------------------
-* VBRK shorts the strap RLS, so PSG follows PS plus VBRK exactly. Both
+* VBRK is placed across XRLS, so PSG follows PS plus VBRK exactly. Both
 * sources are zero at DC and the operating point is that of the closed loop.
 * Every loop through PS and PG, the VB loop's too, passes this point.
 VBRK xdut.xbias.psg xdut.xbias.ps dc 0 ac 0
@@ -41,7 +41,7 @@ foreach trimcode 0 15
   ac dec 40 1 10g
   set injection = $curplot
 
-  * shunt current injection, with no voltage across RLS
+  * shunt current injection, with no voltage across XRLS
   alter vbrk acmag = 0
   alter ibrk acmag = 1
   ac dec 40 1 10g

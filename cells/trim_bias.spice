@@ -168,9 +168,6 @@ XMPY   X     PG    Y     Y    sky130_fd_pr__pfet_01v8 l=0.5 w=80  nf=8  ad=11.6 
 
 * The follower lifts PS a Vgs above the mirror gate, which keeps XMQR in
 * saturation with its drain at PS.
-* RLS is where the follower_loop testbench opens that loop. A metal strap
-* draws no mismatch, so the samples keep their draws.
-RLS    PS    PSG   sky130_fd_pr__res_generic_m1 w=1 l=2
 XMLS   VDD   PSG   PG    PG   sky130_fd_pr__nfet_01v8 l=0.5 w=12  nf=4  ad=1.74  as=2.61  pd=13.16  ps=20.32   $ body on source, so PS - PG does not follow VDD
 XMNB   PG    IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 l=1   w=32  nf=32 ad=4.64  as=4.93  pd=41.28  ps=41.86   $ 100 uA
 
@@ -249,5 +246,14 @@ XMPK   VC    PREF  VDD   VDD  sky130_fd_pr__pfet_01v8 l=1   w=1   nf=1  ad=0.29 
 XMQC   VC    VDD   T8R   T8R  sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=3  ad=1.74  as=2.32  pd=12.87  ps=21.74   $ quad copy, gate at VDD
 XM8R   T8R   VC    D7R   D7R  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=15 nf=3  ad=2.175 as=2.9   pd=15.87  ps=23.74   $ two thirds of M8's density, against M8's own DIBL
 XM6C   D7R   D7R   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16  $ M6 density
+
+* ----------------------------------------------------------------------------
+* loop break
+* ----------------------------------------------------------------------------
+
+* XRLS is where the follower_loop testbench opens the loop through PS and PG,
+* at the gate of XMLS. It is the last device of the cell, so that every other
+* device keeps its mismatch draw in the fixed-seed samples.
+XRLS   PS    PSG   sky130_fd_pr__res_generic_po w=1 l=2
 
 .ends trim_bias
