@@ -128,11 +128,12 @@ LO-IF isolation, samples >= 40 dB    37.43 dB (sample 2) 49.44 dB      stretch, 
 ======================== =========== =================== ============= ==============
 
 The two loop rows come from ``signoff sim signoff/anamix.toml vb_loop
-follower_loop`` on commit d5e3e05, which changed the follower loop's zero
-after that CI run. The follower loop is the VB replica's inner loop through
-PS and PG, opened at the gate of XMLS. At the six crossings the VB loop keeps
-53.2 degrees and the follower loop 55.4 degrees or more, and their gain
-margins are 13.0 and 10.7 dB or more over the corners and crossings.
+follower_loop`` on commit 241f4e0, whose trim_bias has a smaller XRPS and a
+larger XCPS than the cells of that CI run. The follower loop is the VB
+replica's inner loop through PS and PG, opened at the gate of XMLS. At the six
+crossings the VB loop keeps 53.2 degrees and the follower loop 55.4 degrees or
+more, and their gain margins are 13.0 and 10.7 dB or more over the corners and
+crossings.
 
 The gain rows read the differential IF amplitude over the RF pin amplitude.
 The low-voltage yield row holds each of the ten fixed-seed mismatch samples,
@@ -209,7 +210,8 @@ ss_hot. The offset at ss and ff is the IF-only trim's error (section 10).
 
 The DAC is a base of 21 units plus binary 1, 2, 4 and 8 units, mirrored from
 a 161-unit reference. The gain at a fixed code spreads over the ten samples by
-0.218 dB (sample sigma at code 5, mix bench at tt, 9.74 to 10.46 dB), and
+0.196 dB (sample sigma at code 5, 9.76 to 10.30 dB, from ``signoff sim
+signoff/anamix.toml mix --corner tt --samples 10`` on commit 241f4e0), and
 codes 0 and 15 bracket 9.5 dB at every transistor and resistor crossing with
 0.75 dB or more to spare (row trim_range, worst at code 0 at ff with high
 resistors). The steps run from 0.33 dB between codes 0 and 1 to 0.12 dB
@@ -451,7 +453,7 @@ The targets without a row of their own are listed in signoff/pending too:
 the LO swing held within 3 % (-4.7 % at ff_cold and +5.3 % at ss_hot with the
 faster LO edge), a DAC step of 0.2 dB next to the picked codes (0.23 to
 0.28 dB, one attempt), and a gain spread at a fixed code of about 0.15 dB
-(0.218 dB). The quad gate replica of the third version's plan is not built.
+(0.196 dB). The quad gate replica of the third version's plan is not built.
 With the faster LO edge the quad keeps at least 108.4 mV of margin at every
 crossing and 163 mV at the corners, above the 100 mV under which the plan
 builds the replica, so it comes with a swing that rises with temperature. The

@@ -1204,7 +1204,7 @@ loop crossed unity near 100 MHz and kept 15.3 degrees of phase margin and
 1.7 dB of gain margin at ss_cold, and 32 degrees at tt. The vb_loop bench
 opens the outer loop at XRG, where the follower loop stays closed, so no row
 saw it. The follower_loop bench now opens it at the gate of XMLS by double
-injection across the metal strap RLS, at codes 0 and 15, and its row asks
+injection across XRLS, at codes 0 and 15, and its row asks
 for 45 degrees at every corner and crossing. XRPS is 0.7 kohm, for a gain of
 about 2 at tt, and XCPS is 16.3 pF, which keeps the zero at 14 MHz under the
 crossing.
@@ -1213,7 +1213,7 @@ The table below gives both loops at codes 0 and 15, on the schematic of
 trim_bias with the core extracted, from ``signoff sim signoff/anamix.toml
 follower_loop vb_loop`` at the four corners and ``signoff sim
 signoff/crossings.toml follower_loop vb_loop`` at the six crossings, on
-commit d5e3e05.
+commit 241f4e0.
 
 .. list-table::
    :header-rows: 1
@@ -1237,11 +1237,11 @@ commit d5e3e05.
      - 13.2 to 17.5 dB
      - 13.0 to 17.5 dB
    * - VB loop, unity crossing
-     - 7.0 to 15.6 MHz
+     - 6.9 to 15.6 MHz
      - 6.7 to 16.0 MHz
 
 Over the ten mismatch samples at ss_cold (``--samples 10``) the follower
-loop keeps 75.7 degrees and 10.1 dB or more. The settling after the LO start
+loop keeps 75.8 degrees and 10.1 dB or more. The settling after the LO start
 was read from transients of the mix fixture at codes 5 and 15 with no RF
 tone, in a scratch command bench run through ``signoff sim`` at the four
 corners and not kept. The LO-period mean of the M5 current comes back within

@@ -47,8 +47,8 @@ corner's own supply and temperature. Every transient bench drives the LO
 pins at 600 mV peak to peak differential (598 mV at tt, from an EMF of
 222 mV a side through 50 ohm and 330 fF).
 The two loop rows come instead from `signoff sim signoff/anamix.toml vb_loop
-follower_loop` on commit d5e3e05, which changed the follower loop's zero
-after that CI run.
+follower_loop` on commit 241f4e0, whose trim_bias has a smaller XRPS and a
+larger XCPS than the cells of that CI run.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -70,8 +70,9 @@ after that CI run.
 
 The yield and isolation figures cover the ten fixed-seed mismatch samples
 that CI runs, and those ten only; at ss_hot the ten give 8.44 to 8.71 dB. At
-tt and code 5 the ten samples' gain has a sample sigma of 0.218 dB (9.74 to
-10.46 dB). The production trim, the model's Monte Carlo and the plots of the
+tt and code 5 the ten samples' gain has a sample sigma of 0.196 dB (9.76 to
+10.30 dB, from `signoff sim signoff/anamix.toml mix --corner tt --samples 10`
+on commit 241f4e0). The production trim, the model's Monte Carlo and the plots of the
 datasheet were last run on the third version's cells (commit 31d1629) and
 are not rerun here.
 
