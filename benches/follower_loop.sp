@@ -56,6 +56,7 @@ foreach trimcode 0 15
 
   * A failed meas keeps the value of the code before, so each result starts
   * from a sentinel and is checked before it is printed.
+  let loop_dc_deg = 1000
   let f_unity = -1
   let unity_deg = 1000
   let f_180 = -1
